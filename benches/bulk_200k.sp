@@ -1,0 +1,25 @@
+ebedge bulk_200k
+* calibrate, then an NMOS-drain strike of 350 uA, tf 30 ps, on bit 3 behind 200 kohm of p-well
+.include dut.sp
+.param rbulk_n=200k
+
+vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
+vrecal recal_src 0 0
+vhost host_clear_src 0 0
+
+istn xreg.xq3.a_1059_315 nlocal exp(0 350u 1.5002u 5p 1.5002u 30p)
+
+.tran 100p 1.52u 0 100p
+.save v(busy) v(flag_n) v(nlocal) v(nbulk) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(xreg.xq3.a_1059_315)
+.meas tran busy_fall when v(busy)={vdd/2} fall=last
+.meas tran node_n_strike find v(xreg.xq3.a_1059_315) at=1.5u
+.meas tran flag_n_before find v(flag_n) at=1.5u
+.meas tran flag_n_after max v(flag_n) from=1.5002u to=1.52u
+.meas tran nlocal_peak max v(nlocal) from=1.5u to=1.52u
+.meas tran nbulk_peak max v(nbulk) from=1.5u to=1.52u
+.meas tran dn0_end find v(dn0) at=1.49u
+.meas tran dn1_end find v(dn1) at=1.49u
+.meas tran dn2_end find v(dn2) at=1.49u
+.meas tran dn3_end find v(dn3) at=1.49u
+.meas tran dn4_end find v(dn4) at=1.49u
+.end

@@ -1,0 +1,43 @@
+ebedge path_delay
+.include register.sp
+.include ports.sp
+.include ../cells/ebedge_pair.sp
+
+vdd vdd 0 {vdd}
+ibn ibias_n 0 1u
+ibp vdd ibias_p 1u
+
+* clock starts at 60 ns, after the idle bulk figures are taken
+vclk clk_src 0 pulse(0 {vdd} 60n 60p 60p 4.94n 10n)
+rclk clk_src clk 100
+rclkd clk_src clkd 100
+
+* sensor-tied and direct-tied registers, same start state
+xreg clk q0 q1 q2 q3 vdd 0 nbulk pbulk nbulk pbulk ebedge_register
+xdir clkd r0 r1 r2 r3 vdd 0 0 vdd 0 vdd ebedge_register
+.ic v(xreg.xq0.a_1059_315)={vdd} v(xreg.xq1.a_1059_315)={vdd} v(xreg.xq2.a_1059_315)={vdd} v(xreg.xq3.a_1059_315)={vdd}
++ v(xdir.xq0.a_1059_315)={vdd} v(xdir.xq1.a_1059_315)={vdd} v(xdir.xq2.a_1059_315)={vdd} v(xdir.xq3.a_1059_315)={vdd}
+
+* sensors at mid-code, latches cleared at 20 ns
+xpair nbulk pbulk ibias_n ibias_p dn0 dn1 dn2 dn3 dn4 clr_n flag_n dp0 dp1 dp2 dp3 dp4 clr_p flag_p vdd 0 ebedge_pair
+vmid mid 0 {vdd}
+vclr clr_in 0 pulse(0 {vdd} 20n 100p 100p 10n 1u)
+xpn 0 0 0 0 mid clr_in dn0 dn1 dn2 dn3 dn4 clr_n flag_n clk vdd 0 ebedge_ports
+xpp 0 0 0 0 mid clr_in dp0 dp1 dp2 dp3 dp4 clr_p flag_p clk vdd 0 ebedge_ports
+
+.tran 10p 235n 0 10p
+.save v(clk) v(clkd) v(q0) v(q1) v(q2) v(q3) v(r0) v(r1) v(r2) v(r3) v(nbulk) v(pbulk) v(vdd)
++ v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3)
+
+* idle figures before the clock starts
+.meas tran nbulk_idle avg v(nbulk) from=40n to=58n
+.meas tran pbulk_idle avg v(pbulk) from=40n to=58n
+.meas tran bulk_offset_n_mv param='nbulk_idle*1000'
+.meas tran bulk_offset_p_mv param='(vdd-pbulk_idle)*1000'
+
+.control
+run
+wrdata path_delay.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(r0) v(r1) v(r2) v(r3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3)
+quit
+.endc
+.end

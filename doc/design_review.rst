@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review gave findings R1 to R10, the
+second gave cases S1 to S6. Each row below states the failing case, its severity, the fix taken
+(or the reason for none), the test or run that covers it and the status of that run. A status
+names the run that produced it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The comparator's idle current (0.25 to 7.75 uA) could only leave the bulk node through
+       the diode sink, which lifts the well by 0.3 to 0.45 V and speeds the protected logic by
+       8 to 25 %.
+     - high
+     - A return device sized for 1.3 to 2 times the comparator's idle current pulls it back out
+       of the bulk node, so the sink carries well leakage only.
+     - path_delay row at every corner, with ``bulk_offset_n_mv``, ``bulk_offset_p_mv`` and the
+       sinks' idle currents printed before the clock starts
+     - STATUS_R1
+   * - R2
+     - The decision node was slewed by the DAC current, giving 4 to 8 ns to the latch at
+       ss_cold against the 1.5 ns latency limit.
+     - high
+     - The DAC sets the replica current only. A cascode keeps the comparator's drain off the
+       decision node, which slews on a fixed load current of at least 4 uA.
+     - latency_n and latency_p at every corner, each printed with the calibrated codes
+     - STATUS_R2
+   * - R3
+     - Flags raised in the clear cycles or in the last two cycles of a trial were lost, so only
+       14 of 16 register states were judged.
+     - high
+     - The code is applied with CLR low, CLR rises two cycles later, and the synchronised flag
+       is judged 19 cycles after that. A trial is 21 cycles and sees at least 16 consecutive
+       register transitions.
+     - logic bench, one flagging transition at each of the 16 phases and every threshold;
+       cal_code_quiet and cal_code_below at every corner
+     - STATUS_R3
+   * - R4
+     - Code 0 was never tried, so a sensor quiet at code 0 got code 2.
+     - medium
+     - The sixth trial tries code 0 when the first five were quiet, and code 1 is applied if it
+       stays quiet.
+     - logic bench cases for no code flagging, only code 0 flagging and every code flagging
+     - STATUS_R4
+   * - R5
+     - D4 weighed 8 units, so code 16 gave less current than code 15.
+     - high
+     - D4 has 16 units, binary weighted down to D0 with 1 unit, each unit its own instance.
+     - ``make dac-sweep`` (all 32 codes of both sensors at tt, worst DNL in LSB)
+     - STATUS_R5
+   * - R6
+     - A flag left in the synchroniser at the end of calibration raised a false alert, a strike
+       inside a 10 ns level clear was lost, recal erased a pending alert, and host_clear during a
+       trial lowered the code.
+     - medium
+     - CLR rises two cycles after the final code and busy stays high until the synchronisers
+       have flushed. The latch clears on a short pulse formed from CLR's rising edge and is set
+       dominant. Alerts are sticky, survive recal and clear only on host_clear, which is ignored
+       while busy.
+     - function bench at every corner (P strike while CLR_P is high, recal with alert_p
+       pending), logic bench cases for host_clear and recal in every state
+     - STATUS_R6
+   * - R7
+     - Bridges at ngspice's defaults drove 1 V with 1 ns edges and put 0.5 V on every line
+       while the logic was unknown, and FLAG had no load.
+     - medium
+     - Bridges at vdd with out_undef 0 and 100 ps edges, kit buffers driving D4..D0 and CLR, a
+       dfxtp_1 D input loading each FLAG.
+     - function bench at ff_cold and ss_cold, reset test in Icarus
+     - STATUS_R7
+   * - R8
+     - The struck cell's body sat on the far side of the bulk resistance, so every bulk
+       resistance behaved as 0 ohm.
+     - medium
+     - Bit 3's flip-flop has its own well nodes (nlocal, plocal) with its share of the well
+       junctions, and the bulk resistance joins them to the rest of the well.
+     - latency and bulk_200k print ``local_well_peak_v``
+     - STATUS_R8
+   * - R9
+     - A 4-cycle path-delay run from an undefined state missed the longest path.
+     - medium
+     - Both registers start from one ``.ic`` state and run 17 cycles. The worst change over
+       every transition of every Q and D node is reported.
+     - path_delay at every corner
+     - STATUS_R9
+   * - R10
+     - The CPU budget left out the planted faults and the time step.
+     - medium
+     - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
+       run.
+     - README, CPU rate and CI wall time of the landing run
+     - STATUS_R10
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The register's own switching puts about as much charge into the p-well as the sensor
+       must detect, so the calibrated threshold can sit above 80 % of the critical charge.
+     - high
+     - The return device keeps the bulk time constant short, which attenuates the slower
+       switching current more than a strike. The switching charge was measured before the
+       sensor was sized.
+     - detect_ratio_n and detect_ratio_p at every corner, after calibration at that corner
+     - STATUS_S1
+   * - S2
+     - A strike just before recal or host_clear was erased by the mask that follows.
+     - medium
+     - On recal the synchronised flags keep reaching the alerts for three cycles before the
+       first code change. host_clear clears, and masks, only a sensor whose alert is high.
+     - logic bench cases for a strike one cycle before recal and a new N strike during a clear
+       of alert_p
+     - STATUS_S2
+   * - S3
+     - Switching current after the 200 ps clear pulse could set the latch at a code being
+       replaced, and a recal during CLR high gave no clear at all.
+     - medium
+     - Every code, the final one too, is applied with CLR low. CLR rises two cycles later and
+       the judging starts after that, so CLR always has a rising edge inside each trial.
+     - logic bench invariant that no code changes while CLR is high, cases for recal during
+       CLR high
+     - STATUS_S3
+   * - S4
+     - Striking one node at one clock level can pass the detection ratio while a weaker node
+       flips unflagged.
+     - medium
+     - None yet. The sensitivity bench strikes both slave-latch nodes of bit 3 with the clock
+       low (NMOS drain on the high node, PMOS drain on the low one). The master latch at clock
+       high and strikes just after a clock edge are not yet run.
+     - sensitivity bench, partly
+     - STATUS_S4
+   * - S5
+     - A sensor whose mismatch makes code 0 quiet passes calibration with its offset still in
+       the threshold.
+     - medium
+     - The code-0 threshold lies below the idle level of the bulk node, so the comparator sits
+       tripped at code 0 with margin for mismatch at every corner.
+     - STATUS_S5_RUN
+     - STATUS_S5
+   * - S6
+     - A strike during calibration leaves the code high and nothing tells the host.
+     - medium
+     - After the search the largest flagged code is tried again. If it is quiet the search is
+       restarted, at most twice, after which the result is kept and fail rises.
+     - logic bench cases with a strike in each trial and in every search
+     - STATUS_S6
