@@ -1,7 +1,8 @@
 ebedge dac_sweep
 .include ports.sp
 
-* each sensor on its own supply; the DAC current is the step in that supply current
+* each sensor on its own supply; the DAC current is read as the step in its replica's current,
+* which carries the base current and the DAC current and nothing else
 vdd vdd 0 {vdd}
 vsn vsn 0 {vdd}
 vsp vsp 0 {vdd}
@@ -25,10 +26,12 @@ xpn b0 b1 b2 b3 b4 clr_in dn0 dn1 dn2 dn3 dn4 clr_n flag_n clk vdd 0 ebedge_port
 xpp b0 b1 b2 b3 b4 clr_in dp0 dp1 dp2 dp3 dp4 clr_p flag_p clk vdd 0 ebedge_ports
 
 .tran 200p 1320n 0 1n
-.save i(vsn) i(vsp) v(b0) v(b1) v(b2) v(b3) v(b4)
+.save @m.xsn.xrep0.msky130_fd_pr__nfet_01v8[id] @m.xsn.xrep1.msky130_fd_pr__nfet_01v8[id] @m.xsp.xreplica.msky130_fd_pr__pfet_01v8[id]
 .control
 run
-wrdata dac_sweep.txt i(vsn) i(vsp)
+let replica_n = @m.xsn.xrep0.msky130_fd_pr__nfet_01v8[id] + @m.xsn.xrep1.msky130_fd_pr__nfet_01v8[id]
+let replica_p = @m.xsp.xreplica.msky130_fd_pr__pfet_01v8[id]
+wrdata dac_sweep.txt replica_n replica_p
 quit
 .endc
 .end

@@ -7,23 +7,24 @@ vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 vrecal recal_src 0 0
 vhost host_clear_src 0 0
 
-* Q3 is low at both strike times (counts 6 and 0)
+* both on bit 3's slave node a_1059_315, high at count 6 for the NMOS drain and low at count 14
+* for the PMOS drain
 istn xreg.xq3.a_1059_315 nlocal exp(0 350u 1.5002u 5p 1.5002u 30p)
-istp plocal xreg.xq3.a_891_413 exp(0 350u 1.6002u 5p 1.6002u 30p)
+istp plocal xreg.xq3.a_1059_315 exp(0 350u 1.5802u 5p 1.5802u 30p)
 
 .tran 100p 1.62u 0 100p
 .save v(busy) v(flag_n) v(flag_p) v(nlocal) v(plocal) v(nbulk) v(pbulk)
 + v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dp0) v(dp1) v(dp2) v(dp3) v(dp4)
-+ v(xreg.xq3.a_1059_315) v(xreg.xq3.a_891_413)
++ v(xreg.xq3.a_1059_315)
 .meas tran busy_fall when v(busy)={vdd/2} fall=last
 .meas tran node_n_strike find v(xreg.xq3.a_1059_315) at=1.5u
-.meas tran node_p_strike find v(xreg.xq3.a_891_413) at=1.6u
+.meas tran node_p_strike find v(xreg.xq3.a_1059_315) at=1.58u
 .meas tran flag_n_before find v(flag_n) at=1.5u
-.meas tran flag_p_before find v(flag_p) at=1.6u
+.meas tran flag_p_before find v(flag_p) at=1.58u
 .meas tran flag_n_rise when v(flag_n)={vdd/2} rise=1 from=1.5002u
-.meas tran flag_p_rise when v(flag_p)={vdd/2} rise=1 from=1.6002u
+.meas tran flag_p_rise when v(flag_p)={vdd/2} rise=1 from=1.5802u
 .meas tran nlocal_peak max v(nlocal) from=1.5u to=1.52u
-.meas tran plocal_dip min v(plocal) from=1.6u to=1.62u
+.meas tran plocal_dip min v(plocal) from=1.58u to=1.6u
 .meas tran dn0_end find v(dn0) at=1.49u
 .meas tran dn1_end find v(dn1) at=1.49u
 .meas tran dn2_end find v(dn2) at=1.49u

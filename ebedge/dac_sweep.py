@@ -1,4 +1,4 @@
-"""Post-processing of the dac_sweep deck: DAC current against code from the supply-current steps."""
+"""Post-processing of the dac_sweep deck: DAC current against code from the replica currents."""
 
 import numpy as np
 
@@ -30,10 +30,10 @@ def linearity(level):
 
 
 def main():
-    time, (supply_n, supply_p) = spice.table(bench.folder() / "dac_sweep.txt", 2)
+    time, (replica_n, replica_p) = spice.table(bench.folder() / "dac_sweep.txt", 2)
     worst = 0.0
-    for side, supply in (("n", supply_n), ("p", supply_p)):
-        lsb, dnl, inl = linearity(-levels(time, supply))
+    for side, current in (("n", replica_n), ("p", replica_p)):
+        lsb, dnl, inl = linearity(levels(time, current))
         bench.show(f"dac_lsb_{side}_ua", lsb * 1e6)
         bench.show(f"dac_dnl_{side}_lsb", dnl)
         bench.show(f"dac_inl_{side}_lsb", inl)

@@ -31,7 +31,7 @@ def false_flags(vdd):
     bench.show("false_flags", int(found["alert_n_end"] > vdd / 2) + int(found["alert_p_end"] > vdd / 2))
 
 
-def latency(vdd, window=20e-9):
+def latency(vdd, end=1.62e-6):
     names = ["busy_fall", "node_n_strike", "node_p_strike", "flag_n_before", "flag_p_before", "flag_n_rise",
              "flag_p_rise", "nlocal_peak", "plocal_dip"] + code_names("np")
     found = spice.measures(bench.deck_output(), names, may_fail=("busy_fall", "flag_n_rise", "flag_p_rise"))
@@ -40,14 +40,14 @@ def latency(vdd, window=20e-9):
         raise spice.SimulationError("a struck node is not in the state the strike needs; the register's count is off")
     for side, code in codes(found, vdd).items():
         bench.show(f"code_{side}", code)
-    for side, start in (("n", 1.5002e-6), ("p", 1.6002e-6)):
+    for side, start in (("n", 1.5002e-6), ("p", 1.5802e-6)):
         if found[f"flag_{side}_before"] > vdd / 2:
             raise spice.SimulationError(f"flag_{side} was already high before its strike")
         rise = found[f"flag_{side}_rise"]
         if rise is None:
             # no flag in the run: the latency is longer than what was simulated, printed as that bound
-            print(f"flag_{side} never rose within {window * 1e9:g} ns of its strike")
-            bench.show(f"latency_{side}_ns", window * 1e9)
+            print(f"flag_{side} never rose within {(end - start) * 1e9:g} ns of its strike")
+            bench.show(f"latency_{side}_ns", (end - start) * 1e9)
         else:
             bench.show(f"latency_{side}_ns", (rise - start) * 1e9)
     bench.show("local_well_peak_v", found["nlocal_peak"])

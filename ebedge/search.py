@@ -1,15 +1,23 @@
 """Bisection on a monotonic yes/no test."""
 
 
+class Unbracketed(ValueError):
+    """The test gave the same answer at both bounds; side is "low" or "high", the bound at fault."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
+
+
 def threshold(test, low, high, steps):
     """Narrow [low, high] in which test turns from False to True, by steps bisections.
 
     test(low) must be False and test(high) True; both are checked first.
     """
     if test(low):
-        raise ValueError(f"the test already holds at the lower bound {low}")
+        raise Unbracketed(f"the test already holds at the lower bound {low}", "low")
     if not test(high):
-        raise ValueError(f"the test does not hold at the upper bound {high}")
+        raise Unbracketed(f"the test does not hold at the upper bound {high}", "high")
     for _ in range(steps):
         middle = 0.5 * (low + high)
         if test(middle):

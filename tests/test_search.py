@@ -18,7 +18,8 @@ def test_bisection_finds_known_threshold(edge):
 
 
 def test_bisection_refuses_a_bad_bracket():
-    with pytest.raises(ValueError, match="lower bound"):
+    with pytest.raises(search.Unbracketed, match="lower bound") as low:
         search.threshold(lambda value: True, 0, 1, 4)
-    with pytest.raises(ValueError, match="upper bound"):
+    with pytest.raises(search.Unbracketed, match="upper bound") as high:
         search.threshold(lambda value: False, 0, 1, 4)
+    assert (low.value.side, high.value.side) == ("low", "high")
