@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work. The first review gave findings R1 to R10, the
 second gave cases S1 to S6. Each row below states the failing case, its severity, the fix taken
 (or the reason for none), the test or run that covers it and the status of that run. A status
-names the run that produced it.
+names the run that produced it: unless it says otherwise, the sign-off run of this revision on
+the schematic sensors with extracted kit cells.
 
 First review
 ------------
@@ -28,7 +29,7 @@ First review
        of the bulk node, so the sink carries well leakage only.
      - path_delay row at every corner, with ``bulk_offset_n_mv``, ``bulk_offset_p_mv`` and the
        sinks' idle currents printed before the clock starts
-     - STATUS_R1
+     - idle offsets within 40 mV at every corner (at most 24 mV on nbulk, 26 mV on pbulk); path_delay met at every corner (at most 1.18 %, ss_cold); sink idle currents not yet printed by the bench
    * - R2
      - The decision node was slewed by the DAC current, giving 4 to 8 ns to the latch at
        ss_cold against the 1.5 ns latency limit.
@@ -36,7 +37,7 @@ First review
      - The DAC sets the replica current only. A cascode keeps the comparator's drain off the
        decision node, which slews on a fixed load current of at least 4 uA.
      - latency_n and latency_p at every corner, each printed with the calibrated codes
-     - STATUS_R2
+     - latency_n met at tt, ff_cold and ff_hot; latency_p missed; neither measured at ss_hot and ss_cold
    * - R3
      - Flags raised in the clear cycles or in the last two cycles of a trial were lost, so only
        14 of 16 register states were judged.
@@ -46,20 +47,20 @@ First review
        register transitions.
      - logic bench, one flagging transition at each of the 16 phases and every threshold;
        cal_code_quiet and cal_code_below at every corner
-     - STATUS_R3
+     - logic bench passes; cal_code_quiet met where measured, cal_code_below missed at ff_cold and ff_hot
    * - R4
      - Code 0 was never tried, so a sensor quiet at code 0 got code 2.
      - medium
      - The sixth trial tries code 0 when the first five were quiet, and code 1 is applied if it
        stays quiet.
      - logic bench cases for no code flagging, only code 0 flagging and every code flagging
-     - STATUS_R4
+     - logic bench passes
    * - R5
      - D4 weighed 8 units, so code 16 gave less current than code 15.
      - high
      - D4 has 16 units, binary weighted down to D0 with 1 unit, each unit its own instance.
      - ``make dac-sweep`` (all 32 codes of both sensors at tt, worst DNL in LSB)
-     - STATUS_R5
+     - dac-sweep at tt: worst DNL -0.29 LSB (N) and -0.26 LSB (P), both monotonic
    * - R6
      - A flag left in the synchroniser at the end of calibration raised a false alert, a strike
        inside a 10 ns level clear was lost, recal erased a pending alert, and host_clear during a
@@ -71,7 +72,7 @@ First review
        while busy.
      - function bench at every corner (P strike while CLR_P is high, recal with alert_p
        pending), logic bench cases for host_clear and recal in every state
-     - STATUS_R6
+     - function met at tt and ff_hot; logic bench passes
    * - R7
      - Bridges at ngspice's defaults drove 1 V with 1 ns edges and put 0.5 V on every line
        while the logic was unknown, and FLAG had no load.
@@ -79,7 +80,7 @@ First review
      - Bridges at vdd with out_undef 0 and 100 ps edges, kit buffers driving D4..D0 and CLR, a
        dfxtp_1 D input loading each FLAG.
      - function bench at ff_cold and ss_cold, reset test in Icarus
-     - STATUS_R7
+     - function missed at ff_cold (false alert) and ss_cold (calibration restart); reset test passes
    * - R8
      - The struck cell's body sat on the far side of the bulk resistance, so every bulk
        resistance behaved as 0 ohm.
@@ -87,21 +88,21 @@ First review
      - Bit 3's flip-flop has its own well nodes (nlocal, plocal) with its share of the well
        junctions, and the bulk resistance joins them to the rest of the well.
      - latency and bulk_200k print ``local_well_peak_v``
-     - STATUS_R8
+     - local_well_peak_v printed: 0.22 V at 2 kohm and 0.49 V at 200 kohm at tt
    * - R9
      - A 4-cycle path-delay run from an undefined state missed the longest path.
      - medium
      - Both registers start from one ``.ic`` state and run 17 cycles. The worst change over
        every transition of every Q and D node is reported.
      - path_delay at every corner
-     - STATUS_R9
+     - path_delay met at every corner
    * - R10
      - The CPU budget left out the planted faults and the time step.
      - medium
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - STATUS_R10
+     - 121 CPU s per simulated microsecond; sign-off spec check 2,184 s on 8 cores
 
 Second review
 -------------
@@ -124,7 +125,7 @@ Second review
        switching current more than a strike. The switching charge was measured before the
        sensor was sized.
      - detect_ratio_n and detect_ratio_p at every corner, after calibration at that corner
-     - STATUS_S1
+     - detect_ratio_n met at tt, ff_cold and ff_hot (at most 0.59); detect_ratio_p missed (3.14 at tt)
    * - S2
      - A strike just before recal or host_clear was erased by the mask that follows.
      - medium
@@ -132,7 +133,7 @@ Second review
        first code change. host_clear clears, and masks, only a sensor whose alert is high.
      - logic bench cases for a strike one cycle before recal and a new N strike during a clear
        of alert_p
-     - STATUS_S2
+     - logic bench passes
    * - S3
      - Switching current after the 200 ps clear pulse could set the latch at a code being
        replaced, and a recal during CLR high gave no clear at all.
@@ -141,7 +142,7 @@ Second review
        the judging starts after that, so CLR always has a rising edge inside each trial.
      - logic bench invariant that no code changes while CLR is high, cases for recal during
        CLR high
-     - STATUS_S3
+     - logic bench passes
    * - S4
      - Striking one node at one clock level can pass the detection ratio while a weaker node
        flips unflagged.
@@ -150,19 +151,19 @@ Second review
        low (NMOS drain on the high node, PMOS drain on the low one). The master latch at clock
        high and strikes just after a clock edge are not yet run.
      - sensitivity bench, partly
-     - STATUS_S4
+     - open, listed
    * - S5
      - A sensor whose mismatch makes code 0 quiet passes calibration with its offset still in
        the threshold.
      - medium
      - The code-0 threshold lies below the idle level of the bulk node, so the comparator sits
        tripped at code 0 with margin for mismatch at every corner.
-     - STATUS_S5_RUN
-     - STATUS_S5
+     - calibration rows at every corner; a sensitivity run with the mismatch samples is not built
+     - code 0 flags idle in the development runs of both sensors; open, listed
    * - S6
      - A strike during calibration leaves the code high and nothing tells the host.
      - medium
      - After the search the largest flagged code is tried again. If it is quiet the search is
        restarted, at most twice, after which the result is kept and fail rises.
      - logic bench cases with a strike in each trial and in every search
-     - STATUS_S6
+     - logic bench passes except a strike in the code-0 trial (known miss, listed); the repeat also restarts on marginal codes, which lengthens calibration (open, listed)

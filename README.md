@@ -30,34 +30,39 @@ raises no flag while the protected logic switches and adding one code of margin.
    +-------------------------------------------------------+
 ```
 
-<!-- results: written by doc/results_table.py -->
-
 ## Results
 
-Figures from a test. They come from the schematic sensors with extracted kit cells (sky130_fd_sc_hd layouts with their junctions and wire capacitance), never from an extracted sensor layout, which does not exist yet. A range gives the least and greatest of the mismatch samples. Rows that are open stand in `signoff/pending`.
+The figures below come from one `signoff run signoff/ebedge.toml` of this revision, made in a
+fresh clone before it landed. Every figure is a schematic figure: the sensors are simulated from
+their SPICE netlists and the sky130_fd_sc_hd cells from their extracted layouts (with junction
+areas and wire capacitance). No sensor layout exists yet. "n/m" means that the run gave no
+value, because calibration restarted and had not finished when the bench expected it to (see
+the design note on calibration restarts). A range gives the least and greatest of the five
+mismatch samples that gave a value.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt | at least 1  | not run |  |  |  |  |
-| function_corners | at least 1  | not run | not run | not run | not run | not run |
-| detect_ratio_n | at most 0.8  | 1.577 | not run | not run | not run | not run |
-| detect_ratio_p | at most 0.8  | 3.139 | not run | not run | not run | not run |
-| false_flags | at most 0  | not run | not run | not run | not run | not run |
-| latency_n | at most 1.5 ns | not run | not run | not run | not run | not run |
-| latency_p | at most 1.5 ns | not run | not run | not run | not run | not run |
-| path_delay | at most 3 % | not run | not run | not run | not run | not run |
-| cal_code_quiet | at most 0  | not run | not run | not run | not run | not run |
-| cal_code_below | at least 1  | not run | not run | not run | not run | not run |
-| supply_current | at most 50 uA | not run |  |  |  |  |
-| model_agreement | at most 10 % | not run | not run | not run | not run | not run |
-| bulk_200k | at least 1  | not run | not run | not run | not run | not run |
-| logic_bench | at most 0  | not run |  |  |  |  |
-| logic_reset | at most 0  | not run |  |  |  |  |
-| flow_setup | at least 0 ns | not run |  |  |  |  |
-| flow_hold | at least 0 ns | not run |  |  |  |  |
-| flow_route | at most 0  | not run |  |  |  |  |
+| function_tt | at least 1 | 1 | | | | |
+| function_corners | at least 1 | 1 | 0 | 0 | 0 | 1 |
+| detect_ratio_n | at most 0.8 | 0.59 | n/m | n/m | 0.48 | 0.50 |
+| detect_ratio_p | at most 0.8 | 3.14 | n/m | n/m | 0.89 | 2.58 |
+| false_flags (5 samples) | at most 0 | 0 (4 samples), 1 n/m | 0 (1), 4 n/m | 1 (1), 4 n/m | 0 (4), 1 n/m | 0 to 1 (4), 1 n/m |
+| latency_n | at most 1.5 ns | 0.91 | n/m | n/m | 0.54 | 0.84 |
+| latency_p | at most 1.5 ns | no flag in 39.8 | n/m | n/m | flag high before strike | no flag in 39.8 |
+| path_delay | at most 3 % | 0.61 | 0.83 | 1.18 | 0.43 | 0.33 |
+| cal_code_quiet | at most 0 | 0 | n/m | n/m | 0 | 0 |
+| cal_code_below | at least 1 | 1 | n/m | n/m | 0 | 0 |
+| supply_current | at most 50 uA | 31.1 | | | | |
+| model_agreement | at most 10 % | no model yet | | | | |
+| bulk_200k (stretch) | at least 1 | 0 | n/m | n/m | 0 | 0 |
+| logic_bench | at most 0 | 0 | | | | |
+| logic_reset | at most 0 | 0 | | | | |
+| flow_setup, flow_hold, flow_route | | no flow yet | | | | |
 
-<!-- end of results -->
+Calibrated codes at tt are 10 (N) and 9 (P). The idle bulk offsets before the clock starts are
+printed by the path_delay bench: 19 mV on nbulk and 23 mV on pbulk at tt, at most 24 mV and
+26 mV over the five corners.
+
 
 ## Using it
 
@@ -71,6 +76,11 @@ numpy, scipy and pytest runs the measurements.
 | `make check` | the test command: builds, runs pytest, then `signoff run` on each configuration in `signoff/` |
 | `make logic` | the logic's Icarus testbench and reset test |
 | `make dac-sweep` | all 32 DAC codes of both sensors at tt, with the worst DNL in LSB |
+
+The whole circuit with its logic simulates at about 121 CPU seconds per simulated microsecond
+(false_flags bench at tt: 297 s of ngspice analysis time for 2.45 us, reset, calibration and 100
+cycles). The sign-off run of this revision took 2,184 s of wall time in its spec check on 8 cores,
+shared with development runs; CI's own wall time is printed by its log.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
