@@ -102,7 +102,7 @@ First review
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - 121 CPU s per simulated microsecond; sign-off spec check 2,184 s on 8 cores
+     - 121 CPU s per simulated microsecond; .ci/run on a clean clone took 34 minutes on 8 cores
 
 Second review
 -------------

@@ -79,8 +79,8 @@ numpy, scipy and pytest runs the measurements.
 
 The whole circuit with its logic simulates at about 121 CPU seconds per simulated microsecond
 (false_flags bench at tt: 297 s of ngspice analysis time for 2.45 us, reset, calibration and 100
-cycles). The sign-off run of this revision took 2,184 s of wall time in its spec check on 8 cores,
-shared with development runs; CI's own wall time is printed by its log.
+cycles). A run of `.ci/run` on a clean clone of this revision, on 8 cores shared with development runs,
+took 34 minutes of wall time, 2,022 s of it in the spec check.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
