@@ -1,9 +1,10 @@
 * flags counted cycle by cycle at fixed codes while the register counts at 100 MHz
-* (clear rising 7 ns after each clock edge, when nothing switches)
+* CLR rises where the logic raises it: the falling clock edge, then the input bridge (50 ps),
+* d_cosim (300 ps) and the output bridge's 100 ps edge into the same kit buffer
 .include register.sp
 .include ports.sp
 .include ../cells/ebedge_pair.sp
-.param bn0=0 bn1=0 bn2=0 bn3=0 bn4=0 bp0=0 bp1=0 bp2=0 bp3=0 bp4=0 cycles=100
+.param bn0=0 bn1=0 bn2=0 bn3=0 bn4=0 bp0=0 bp1=0 bp2=0 bp3=0 bp4=0 cycles=100 settle=10
 
 vdd vdd 0 {vdd}
 ibn ibias_n 0 1u
@@ -25,9 +26,9 @@ vbp1 bp1 0 {bp1*vdd}
 vbp2 bp2 0 {bp2*vdd}
 vbp3 bp3 0 {bp3*vdd}
 vbp4 bp4 0 {bp4*vdd}
-vclr clr_in 0 pulse(0 {vdd} 12n 100p 100p 2n 10n)
+vclr clr_in 0 pulse(0 {vdd} 10.38n 100p 100p 2n 10n)
 xpn bn0 bn1 bn2 bn3 bn4 clr_in dn0 dn1 dn2 dn3 dn4 clr_n flag_n clk vdd 0 ebedge_ports
 xpp bp0 bp1 bp2 bp3 bp4 clr_in dp0 dp1 dp2 dp3 dp4 clr_p flag_p clk vdd 0 ebedge_ports
 
-.tran 100p {(cycles+2)*10n + 2n} 0 100p
+.tran 100p {(settle+cycles+2)*10n + 2n} 0 100p
 .save v(clr_in) v(flag_n) v(flag_p) v(nbulk) v(pbulk)

@@ -13,7 +13,7 @@ vrecal recal_src 0 pwl(0 0 2.25u 0 2.2501u {vdd} 2.27u {vdd} 2.2701u 0)
 * PMOS drain while it is low (counts 8 and 8)
 istn xreg.xq3.a_1059_315 nlocal exp(0 500u 1.8002u 5p 1.8002u 30p)
 istp1 plocal xreg.xq3.a_1059_315 exp(0 650u 2.0002u 5p 2.0002u 60p)
-istp2 plocal xreg.xq3.a_1059_315 exp(0 650u 2.1602u 5p 2.1602u 60p)
+istp2 plocal xreg.xq3.a_1059_315 exp(0 650u 2.1702u 5p 2.1702u 60p)
 
 .tran 100p 4.05u 0 100p
 .save v(busy) v(fail) v(alert_n) v(alert_p) v(flag_n) v(flag_p) v(clr_p) v(nbulk) v(pbulk)
@@ -48,7 +48,7 @@ istp2 plocal xreg.xq3.a_1059_315 exp(0 650u 2.1602u 5p 2.1602u 60p)
 .meas tran alert_n_at_p find v(alert_n) at=2.1u
 .meas tran clr_p_rise when v(clr_p)={vdd/2} rise=1 from=2.13u
 .meas tran clr_p_fall when v(clr_p)={vdd/2} fall=1 from=2.13u
-.meas tran node_p_strike2 find v(xreg.xq3.a_1059_315) at=2.16u
+.meas tran node_p_strike2 find v(xreg.xq3.a_1059_315) at=2.17u
 .meas tran alert_p_restruck find v(alert_p) at=2.24u
 
 * recal with alert_p pending, then quiet monitoring

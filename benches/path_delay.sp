@@ -27,6 +27,7 @@ xpp 0 0 0 0 mid clr_in dp0 dp1 dp2 dp3 dp4 clr_p flag_p clk vdd 0 ebedge_ports
 
 .tran 10p 235n 0 10p
 .save v(clk) v(clkd) v(q0) v(q1) v(q2) v(q3) v(r0) v(r1) v(r2) v(r3) v(nbulk) v(pbulk) v(vdd)
++ @m.xpair.xsn.xsink.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpair.xsp.xsink.msky130_fd_pr__pfet_01v8[id]
 + v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3)
 
 * idle figures before the clock starts
@@ -37,6 +38,11 @@ xpp 0 0 0 0 mid clr_in dp0 dp1 dp2 dp3 dp4 clr_p flag_p clk vdd 0 ebedge_ports
 
 .control
 run
+meas tran sink_n_idle avg @m.xpair.xsn.xsink.msky130_fd_pr__nfet_01v8_lvt[id] from=40n to=58n
+meas tran sink_p_idle avg @m.xpair.xsp.xsink.msky130_fd_pr__pfet_01v8[id] from=40n to=58n
+let sink_current_n_pa = abs(sink_n_idle) * 1e12
+let sink_current_p_pa = abs(sink_p_idle) * 1e12
+print sink_current_n_pa sink_current_p_pa
 wrdata path_delay.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(r0) v(r1) v(r2) v(r3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3)
 quit
 .endc

@@ -42,11 +42,12 @@ First review
      - Flags raised in the clear cycles or in the last two cycles of a trial were lost, so only
        14 of 16 register states were judged.
      - high
-     - The code is applied with CLR low, CLR rises two cycles later, and the synchronised flag
-       is judged 19 cycles after that. A trial is 21 cycles and sees at least 16 consecutive
-       register transitions.
-     - logic bench, one flagging transition at each of the 16 phases and every threshold;
-       cal_code_quiet and cal_code_below at every corner
+     - The code is applied with CLR low on a rising edge. CLR rises on the falling edge 2.5
+       cycles later, and the synchronised flag is judged 18.5 cycles after that. A trial is 21
+       cycles and judges exactly the 16 rising edges that follow the clear.
+     - logic bench, one flagging transition at each of the 16 phases and every threshold, and
+       a single flag on each edge of the first trial; cal_code_quiet and cal_code_below at every
+       corner
      - logic bench passes; cal_code_quiet met where measured, cal_code_below missed at ff_cold and ff_hot
    * - R4
      - Code 0 was never tried, so a sensor quiet at code 0 got code 2.
@@ -66,7 +67,7 @@ First review
        inside a 10 ns level clear was lost, recal erased a pending alert, and host_clear during a
        trial lowered the code.
      - medium
-     - CLR rises two cycles after the final code and busy stays high until the synchronisers
+     - CLR rises 2.5 cycles after the final code and busy stays high until the synchronisers
        have flushed. The latch clears on a short pulse formed from CLR's rising edge and is set
        dominant. Alerts are sticky, survive recal and clear only on host_clear, which is ignored
        while busy.
@@ -138,8 +139,9 @@ Second review
      - Switching current after the 200 ps clear pulse could set the latch at a code being
        replaced, and a recal during CLR high gave no clear at all.
      - medium
-     - Every code, the final one too, is applied with CLR low. CLR rises two cycles later and
-       the judging starts after that, so CLR always has a rising edge inside each trial.
+     - Every code, the final one too, is applied with CLR low. CLR rises on the falling clock
+       edge 2.5 cycles later and the judging starts after that, so CLR always has a rising edge
+       inside each trial.
      - logic bench invariant that no code changes while CLR is high, cases for recal during
        CLR high
      - logic bench passes
@@ -163,7 +165,10 @@ Second review
    * - S6
      - A strike during calibration leaves the code high and nothing tells the host.
      - medium
-     - After the search the largest flagged code is tried again. If it is quiet the search is
-       restarted, at most twice, after which the result is kept and fail rises.
-     - logic bench cases with a strike in each trial and in every search
-     - logic bench passes except a strike in the code-0 trial (known miss, listed); the repeat also restarts on marginal codes, which lengthens calibration (open, listed)
+     - None in the logic. A repeat of the largest flagged code, with a restart when it was
+       quiet, was built first and removed, because a marginal code restarted calibration past
+       the benches' windows. A strike during calibration can only raise the code, and a
+       periodic recal bounds how long a raised code stays.
+     - logic bench cases with a strike in each trial, in the code-0 trial and in every trial
+     - logic bench passes its checks that the code is never lowered and busy falls on time; the
+       cases that expect the exact code or fail after a strike are known misses, listed

@@ -5,21 +5,26 @@ from . import bench, calibrate, rig, signals, spice
 
 CYCLES = 100
 
+# The deck starts from its operating point, and at ss_cold a sensor settles for up to 100 ns,
+# so the first ten clears only settle it. Calibration applies each code to a settled sensor.
+SETTLE = 10
 
-def flagged_cycles(time, clear, flag, vdd, cycles):
-    """Cycles whose flag rises between one clear and the next (from 1 ns after the clear)."""
+
+def flagged_cycles(time, clear, flag, vdd, cycles, settle=0):
+    """Cycles whose flag rises between one clear and the next (from 1 ns after the clear),
+    counted from clear number settle on."""
     edges = signals.crossings(time, clear, vdd / 2, rising=True)
-    if len(edges) < cycles + 1:
-        raise spice.SimulationError(f"only {len(edges)} clears in the run, {cycles + 1} needed")
-    bounds = edges[: cycles + 1]
+    if len(edges) < settle + cycles + 1:
+        raise spice.SimulationError(f"only {len(edges)} clears in the run, {settle + cycles + 1} needed")
+    bounds = edges[settle: settle + cycles + 1]
     return sum(signals.high_in(time, flag, vdd / 2, start + 1e-9, stop) for start, stop in zip(bounds[:-1], bounds[1:]))
 
 
 def count(folder, vdd, codes, name):
-    rig.run(folder, name, "count.sp", calibrate.code_params(codes) | {"cycles": CYCLES},
+    rig.run(folder, name, "count.sp", calibrate.code_params(codes) | {"cycles": CYCLES, "settle": SETTLE},
             f".control\nrun\nwrdata {name}.txt v(clr_in) v(flag_n) v(flag_p)\nquit\n.endc")
     time, (clear, flag_n, flag_p) = spice.table(folder / f"{name}.txt", 3)
-    return {side: flagged_cycles(time, clear, flag, vdd, CYCLES) for side, flag in (("n", flag_n), ("p", flag_p))}
+    return {side: flagged_cycles(time, clear, flag, vdd, CYCLES, SETTLE) for side, flag in (("n", flag_n), ("p", flag_p))}
 
 
 def main():

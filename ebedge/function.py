@@ -3,7 +3,7 @@
 from . import bench, signals, spice
 
 BITS = range(5)
-QUIET_FROM, RECAL_FROM, P_STRIKE_AGAIN = 1.45e-6, 2.24e-6, 2.1602e-6
+QUIET_FROM, RECAL_FROM, P_STRIKE_AGAIN = 1.45e-6, 2.24e-6, 2.1702e-6
 LATEST_SECOND_FALL = 3.7e-6
 
 NAMES = ["busy_first_fall", "alert_n_quiet", "alert_p_quiet", "node_n_strike", "alert_n_struck", "alert_p_at_n",

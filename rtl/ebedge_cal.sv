@@ -17,13 +17,14 @@ module ebedge_cal (
     output logic       fail
 );
 
-  // a trial lasts 21 cycles, from tick 0 to the judgement at tick 20
+  // A trial slot lasts 21 cycles, from tick 0 to the judgement at tick 20.
+  // The clear is requested at the end of tick 1 and CLR rises half a cycle
+  // later, so the judgement sees the 16 register edges that end ticks 2 to 17.
   localparam logic [4:0] ClearTick = 5'd1;
   localparam logic [4:0] JudgeTick = 5'd20;
   localparam logic [4:0] FlushTick = ClearTick + 5'd2;
   localparam logic [4:0] HoldTicks = 5'd3;
   localparam logic [2:0] LastTrial = 3'd5;
-  localparam logic [1:0] MaxRestarts = 2'd2;
 
   typedef enum logic [2:0] {
     LAUNCH,
@@ -47,11 +48,11 @@ module ebedge_cal (
   phase_t          phase;
   logic [4:0]      tick;
   logic [2:0]      trial;
-  logic [1:0]      restarts;
   logic [1:0][4:0] code;
   logic [1:0][4:0] found;
-  logic [1:0]      clear;
+  logic [1:0]      clear_request;
   logic [1:0]      clear_first;
+  logic [1:0]      clear;
   logic            armed;
   logic [1:0]      tag_meta;
   logic [1:0]      tag_sync;
@@ -76,31 +77,25 @@ module ebedge_cal (
   logic [1:0][4:0] trial_code_next;
   logic [1:0][4:0] final_code;
   logic [1:0]      saturated;
-  logic [1:0]      suspect;
-  logic            retry;
   logic            launch;
 
+  // A strike in a trial can only add a flag, so it can raise the chosen code
+  // but never lower it. The raised code is kept and is not reported.
   always_comb begin
     for (int s = 0; s < 2; s++) begin
       found_next[s] = flag_sync[s] ? code[s] : found[s];
-
-      // the sixth trial repeats the largest flagged code, or tries code 0 when none flagged
-      trial_code_next[s] = trial < LastTrial - 3'd1 ? found_next[s] | (5'd8 >> trial) : found_next[s];
-
-      // A flagged code-0 trial is not repeated, because a seventh trial would
-      // take calibration past 1.4 us. A strike there costs one code of margin.
       saturated[s] = found[s] >= 5'd30;
-      suspect[s] = found[s] != 5'd0 && !flag_sync[s];
-      if (found[s] == 5'd0 && !flag_sync[s]) final_code[s] = 5'd1;
-      else if (saturated[s]) final_code[s] = 5'd31;
-      else final_code[s] = found[s] + 5'd2;
+
+      // slot 5 tries code 0 after five quiet trials, otherwise it settles the final code
+      if (trial < LastTrial - 3'd1) trial_code_next[s] = found_next[s] | (5'd8 >> trial);
+      else if (found_next[s] == 5'd0) trial_code_next[s] = 5'd0;
+      else if (found_next[s] >= 5'd30) trial_code_next[s] = 5'd31;
+      else trial_code_next[s] = found_next[s] + 5'd2;
+
+      if (found[s] != 5'd0) final_code[s] = code[s];
+      else final_code[s] = flag_sync[s] ? 5'd2 : 5'd1;
     end
   end
-
-  // A quiet repeat means a strike raised an earlier trial, so the search is
-  // run again. After two restarts the result is kept and fail is raised, which
-  // bounds a calibration at three searches.
-  assign retry = |suspect && restarts < MaxRestarts;
 
   always_comb begin
     launch = 1'b0;
@@ -108,7 +103,6 @@ module ebedge_cal (
       LAUNCH:  launch = 1'b1;
       // armed flags still reach the alerts during the hold, so a strike just before recal survives
       HOLD:    launch = tick == HoldTicks - 5'd1;
-      TRIAL:   launch = tick == JudgeTick && trial == LastTrial && retry;
       default: launch = 1'b0;
     endcase
     if (recal_rise) launch = 1'b0;
@@ -124,10 +118,9 @@ module ebedge_cal (
       phase           <= LAUNCH;
       tick            <= '0;
       trial           <= '0;
-      restarts        <= '0;
       code            <= {5'd31, 5'd31};
       found           <= '0;
-      clear           <= '0;
+      clear_request   <= '0;
       clear_first     <= '0;
       armed           <= 1'b0;
       tag_meta        <= '0;
@@ -142,37 +135,36 @@ module ebedge_cal (
       host_clear_pipe <= {host_clear_pipe[1:0], host_clear};
       tick            <= tick + 5'd1;
 
-      // clear pulses last two cycles
+      // clear requests last two cycles
       clear_first <= '0;
-      for (int s = 0; s < 2; s++) if (!clear_first[s]) clear[s] <= 1'b0;
+      for (int s = 0; s < 2; s++) if (!clear_first[s]) clear_request[s] <= 1'b0;
 
       // Each flag sample carries a tag saying whether the latch was armed
       // with the final code while it was taken. Only tagged samples reach
       // the alerts, so trial flags never do and a stale flag can be masked.
+      // Arming with the clear request tags the first sample after CLR rises.
       tag_meta <= {armed, armed};
       tag_sync <= tag_meta;
       for (int s = 0; s < 2; s++) if (tag_sync[s] && flag_sync[s]) alert[s] <= 1'b1;
 
       if (recal_rise) begin
-        phase    <= HOLD;
-        tick     <= '0;
-        restarts <= '0;
-        busy     <= 1'b1;
-        fail     <= 1'b0;
+        phase <= HOLD;
+        tick  <= '0;
+        busy  <= 1'b1;
+        fail  <= 1'b0;
       end else if (launch) begin
-        phase       <= TRIAL;
-        tick        <= '0;
-        trial       <= '0;
-        found       <= '0;
-        code        <= {5'd16, 5'd16};
-        armed       <= 1'b0;
-        if (phase == TRIAL) restarts <= restarts + 2'd1;
+        phase <= TRIAL;
+        tick  <= '0;
+        trial <= '0;
+        found <= '0;
+        code  <= {5'd16, 5'd16};
+        armed <= 1'b0;
       end else begin
         case (phase)
           TRIAL: begin
             if (tick == ClearTick) begin
-              clear       <= '1;
-              clear_first <= '1;
+              clear_request <= '1;
+              clear_first   <= '1;
             end
 
             if (tick == JudgeTick) begin
@@ -184,19 +176,19 @@ module ebedge_cal (
               end else begin
                 phase <= FINISH;
                 code  <= final_code;
-                fail  <= |saturated || |suspect;
+                fail  <= |saturated;
               end
             end
           end
 
           FINISH: begin
             if (tick == ClearTick) begin
-              clear       <= '1;
-              clear_first <= '1;
-              armed       <= 1'b1;
+              clear_request <= '1;
+              clear_first   <= '1;
+              armed         <= 1'b1;
             end
 
-            // the synchronisers hold the last trial's flag until two cycles after the clear
+            // the synchronisers hold samples taken before CLR until two cycles after the request
             if (tick == FlushTick) begin
               phase <= MONITOR;
               busy  <= 1'b0;
@@ -210,11 +202,11 @@ module ebedge_cal (
             if (host_clear_rise)
               for (int s = 0; s < 2; s++)
                 if (alert[s]) begin
-                  alert[s]       <= 1'b0;
-                  clear[s]       <= 1'b1;
-                  clear_first[s] <= 1'b1;
-                  tag_meta[s]    <= 1'b0;
-                  tag_sync[s]    <= 1'b0;
+                  alert[s]         <= 1'b0;
+                  clear_request[s] <= 1'b1;
+                  clear_first[s]   <= 1'b1;
+                  tag_meta[s]      <= 1'b0;
+                  tag_sync[s]      <= 1'b0;
                 end
           end
 
@@ -222,6 +214,11 @@ module ebedge_cal (
         endcase
       end
     end
+
+  // CLR rises and falls mid-cycle, away from the protected register's switching
+  always_ff @(negedge clk or negedge reset_local_n)
+    if (!reset_local_n) clear <= '0;
+    else clear <= clear_request;
 
   // outputs
   assign code_n  = code[0];

@@ -31,3 +31,15 @@ def test_too_few_clears_fail():
     time, clear, flag = run([], cycles=5)
     with pytest.raises(spice.SimulationError, match="clears"):
         calibration.flagged_cycles(time, clear, flag, VDD, 10)
+
+
+def test_settling_clears_are_skipped():
+    time, clear, flag = run([15e-9, 25e-9, 75e-9], cycles=12)
+    assert calibration.flagged_cycles(time, clear, flag, VDD, 10, settle=2) == 1
+    assert calibration.flagged_cycles(time, clear, flag, VDD, 10, settle=0) == 3
+
+
+def test_too_few_clears_after_settling_fail():
+    time, clear, flag = run([], cycles=10)
+    with pytest.raises(spice.SimulationError, match="13 needed"):
+        calibration.flagged_cycles(time, clear, flag, VDD, 10, settle=2)

@@ -2,25 +2,37 @@
 
 module ebedge_cal_tb;
 
+  localparam real ClockPeriod = 10.0;
   localparam int ResetBusyCycles = 133;
   localparam int RecalBusyCycles = 136;
-  localparam int SearchCycles = 126;
-  localparam int BusyBound = ResetBusyCycles + 2 * SearchCycles;
+  localparam int IdleTimeout = RecalBusyCycles + 20;
   localparam int FirstTrialEdge = 3;
   localparam int TrialCycles = 21;
+  localparam int SearchCycles = 6 * TrialCycles;
+  localparam int FinishEdge = FirstTrialEdge + SearchCycles;
+  localparam int PinSyncEdges = 3;
+
+  // the first edge that counts is the first after CLR rises, 2.5 cycles into a trial or FINISH
+  localparam int FirstJudgedEdge = 3;
+  localparam int JudgedEdges = 16;
 
   localparam int SweepRuns = 33 * 16;
+  localparam int WindowEdges = TrialCycles + 1;
+  localparam int FinishOffsets = 7;
   localparam int StrikeTrials = 6;
+  localparam int HostEdgeOffsets = 4;
   localparam int HostOffsets = 7;
   localparam int RecalOffsets = 7;
   localparam int RecalPoints = 6;
   localparam int CalibrateChecks = 3;
-  localparam int PlannedChecks = SweepRuns * 6 + StrikeTrials * 4 + 3 + 3
+  localparam int PlannedChecks = SweepRuns * 6 + WindowEdges + FinishOffsets
+                                + StrikeTrials * 5 + 4 + 5 + 5
                                 + 5 * CalibrateChecks + 2 + 4 + 4 + 1 + 4
+                                + HostEdgeOffsets * (CalibrateChecks + 1)
                                 + HostOffsets * (CalibrateChecks + 2)
                                 + RecalOffsets * (CalibrateChecks + 2)
                                 + CalibrateChecks + 4 + RecalPoints * 4
-                                + CalibrateChecks + 4 + 4 + 3;
+                                + CalibrateChecks + 4 + 4 + 6;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -39,7 +51,7 @@ module ebedge_cal_tb;
 
   ebedge_cal dut (.*);
 
-  always #5 clk = ~clk;
+  always #(ClockPeriod / 2) clk = ~clk;
 
   // protected register and sensors
   // A sensor flags only on the 0111 to 1000 transition, one edge in 16, and
@@ -61,27 +73,58 @@ module ebedge_cal_tb;
   // monitors
   int edges = 0;
   int busy_fall_edge = -1;
-  int busy_run = 0;
-  int busy_run_max = 0;
+  int busy_cycles = ResetBusyCycles;
+  int prior_edges = -1;
+  int prior_cycles = 0;
+  int busy_falls = 0;
+  int busy_falls_off = 0;
   int clr_n_rises = 0;
   int clr_p_rises = 0;
+  int clr_rises_off_edge = 0;
+  int clr_rises_early = 0;
   int alert_n_falls = 0;
   int code_under_clear = 0;
-  logic [9:0] code_before = '0;
+  realtime clock_fall = 0;
+  realtime code_change = 0;
 
   always @(posedge clk) begin
     edges++;
-    busy_run = busy && rst_n ? busy_run + 1 : 0;
-    if (busy_run > busy_run_max) busy_run_max = busy_run;
-    #1;
-    if ({code_n, code_p} != code_before && (clr_n || clr_p)) code_under_clear++;
-    code_before = {code_n, code_p};
+    prior_edges++;
   end
 
-  always @(negedge busy) busy_fall_edge = edges;
-  always @(posedge clr_n) clr_n_rises++;
+  always @(negedge clk) clock_fall = $realtime;
+
+  // Every calibration ends a fixed count after rst_n or recal rises. A recal
+  // still in its synchroniser lets the calibration before it end on time.
+  always @(negedge busy) begin
+    busy_fall_edge = edges;
+    busy_falls++;
+    if (edges != busy_cycles && !(edges < PinSyncEdges && prior_edges == prior_cycles)) busy_falls_off++;
+  end
+
+  // CLR rises on a falling clock edge with the code settled for two cycles
+  task automatic clear_rose;
+    if ($realtime != clock_fall) clr_rises_off_edge++;
+    if ($realtime - code_change < 2 * ClockPeriod) clr_rises_early++;
+  endtask
+
+  always @(posedge clr_n) begin
+    clr_n_rises++;
+    clear_rose();
+  end
+
+  always @(posedge clr_p) begin
+    clr_p_rises++;
+    clear_rose();
+  end
+
+  always @(code_n, code_p)
+    if (rst_n) begin
+      code_change = $realtime;
+      if (clr_n || clr_p) code_under_clear++;
+    end
+
   always @(negedge alert_n) alert_n_falls++;
-  always @(posedge clr_p) clr_p_rises++;
 
   // checks
   int checks = 0;
@@ -129,20 +172,28 @@ module ebedge_cal_tb;
     count = phase[3:0];
     edges = 0;
     busy_fall_edge = -1;
+    busy_cycles = ResetBusyCycles;
     rst_n = 1'b1;
   endtask
 
   // returns the edge on which busy fell, counted from rst_n or recal rising
   task automatic wait_idle(output int cycles);
-    for (int i = 0; i < BusyBound + 20 && busy; i++) @(negedge clk);
+    for (int i = 0; i < IdleTimeout && busy; i++) @(negedge clk);
     cycles = busy ? -1 : busy_fall_edge;
+  endtask
+
+  task automatic raise_recal;
+    recal = 1'b1;
+    prior_edges = edges;
+    prior_cycles = busy_cycles;
+    edges = 0;
+    busy_fall_edge = -1;
+    busy_cycles = RecalBusyCycles;
   endtask
 
   // pins are held three cycles, so busy is already high when a recal pulse ends
   task automatic pulse_recal;
-    @(negedge clk) recal = 1'b1;
-    edges = 0;
-    busy_fall_edge = -1;
+    @(negedge clk) raise_recal();
     repeat (3) @(negedge clk);
     recal = 1'b0;
   endtask
@@ -205,22 +256,47 @@ module ebedge_cal_tb;
         check(busy == 1'b0, {name, "_stays_idle"});
       end
 
-    // strike inside each trial of the first search
-    // threshold 10 flags trials 1, 4 and 5, so strikes in trials 0, 2 and 3 force a restart
+    // a flag on one edge of the first trial raises the code from 1 to 18 only inside the judged window
+    for (int offset = 0; offset < WindowEdges; offset++) begin
+      int expected;
+      expected = offset >= FirstJudgedEdge && offset < FirstJudgedEdge + JudgedEdges ? 18 : 1;
+      start(offset % 16, 0, 0);
+      wait_edge(FirstTrialEdge + offset);
+      strike(1'b0);
+      strike(1'b1);
+      wait_idle(cycles);
+      check(code_n == expected && code_p == expected, $sformatf("window_edge_%0d", offset));
+    end
+
+    // a flag before the final clear never reaches an alert, one after it always does
+    for (int offset = 0; offset < FinishOffsets; offset++) begin
+      start(offset, 0, 0);
+      wait_edge(FinishEdge + offset);
+      strike(1'b0);
+      wait_idle(cycles);
+      repeat (6) @(negedge clk);
+      name = $sformatf("finish_edge_%0d", offset);
+      check(alert_n == (offset >= FirstJudgedEdge) && !alert_p && code_n == 1, name);
+    end
+
+    // strike inside each trial slot
+    // Threshold 10 flags trials 1 and 4 and slot 5 holds the final code, so
+    // strikes in trials 0, 2 and 3 raise the code.
     for (int trial = 0; trial < StrikeTrials; trial++) begin
       name = $sformatf("strike_trial_%0d", trial);
       start(trial * 3, 10, 20);
       wait_edge(FirstTrialEdge + trial * TrialCycles + 10);
       @(negedge clk) strike(1'b0);
       wait_idle(cycles);
-      check(code_n == 11 || fail, {name, "_code_or_fail"});
+      known_miss(code_n == 11 || fail, {name, "_code_or_fail"});
+      check(code_n >= 11, {name, "_code_not_lower"});
       check(code_p == 21, {name, "_code_p"});
-      check(cycles > 0 && cycles <= BusyBound, {name, "_busy_bound"});
+      check(cycles == ResetBusyCycles, {name, "_busy"});
       repeat (40) @(negedge clk);
       check(!alert_n && !alert_p, {name, "_no_alert"});
     end
 
-    // a strike in every search exhausts the restarts
+    // strikes 126 cycles apart, of which only the first falls inside calibration
     name = "strike_every_search";
     start(0, 10, 20);
     for (int search = 0; search < 3; search++) begin
@@ -228,20 +304,38 @@ module ebedge_cal_tb;
       @(negedge clk) strike(1'b0);
     end
     wait_idle(cycles);
-    check(fail == 1'b1, {name, "_fail"});
-    check(cycles == BusyBound, {name, "_busy"});
+    known_miss(fail == 1'b1, {name, "_fail"});
     check(code_n >= 11, {name, "_code_not_lower"});
+    check(cycles == ResetBusyCycles, {name, "_busy_fixed"});
+    check(alert_n && !alert_p, {name, "_later_strikes_alert"});
 
-    // The code-0 trial is not repeated, so a strike there leaves code 2 with
-    // fail low. Repeating it would stretch calibration to 154 cycles.
+    // a strike in every slot flags every trial
+    name = "strike_every_trial";
+    start(7, 10, 20);
+    for (int trial = 0; trial < StrikeTrials; trial++) begin
+      wait_edge(FirstTrialEdge + trial * TrialCycles + 10);
+      @(negedge clk) strike(1'b0);
+    end
+    wait_idle(cycles);
+    check(code_n == 31 && fail, {name, "_saturates"});
+    check(code_n >= 11, {name, "_code_not_lower"});
+    check(code_p == 21, {name, "_code_p"});
+    check(cycles == ResetBusyCycles, {name, "_busy"});
+    repeat (40) @(negedge clk);
+    check(!alert_n && !alert_p, {name, "_no_alert"});
+
+    // a strike in the code-0 trial leaves code 2 with fail low
     name = "strike_code_zero_trial";
     start(5, 0, 20);
     wait_edge(FirstTrialEdge + 5 * TrialCycles + 10);
     @(negedge clk) strike(1'b0);
     wait_idle(cycles);
     known_miss(code_n == 1 || fail, {name, "_code_n"});
+    check(code_n >= 1, {name, "_code_not_lower"});
     check(code_p == 21, {name, "_code_p"});
     check(cycles == ResetBusyCycles, {name, "_busy"});
+    repeat (40) @(negedge clk);
+    check(!alert_n && !alert_p, {name, "_no_alert"});
 
     // quiet monitoring
     calibrate(10, 20, "quiet");
@@ -302,6 +396,24 @@ module ebedge_cal_tb;
     pulse_host_clear();
     repeat (6) @(negedge clk);
     check(!alert_n, "host_clear_after_recal");
+
+    // A strike before the clear's CLR rise is taken into the alert being
+    // cleared, because the latch is still set. One after it raises a new alert.
+    for (int offset = -1; offset < HostEdgeOffsets - 1; offset++) begin
+      name = $sformatf("host_clear_edge_%0d", offset);
+      calibrate(0, 0, name);
+      @(negedge clk) strike(1'b0);
+      repeat (4) @(negedge clk);
+      clr_n_rises = 0;
+      @(negedge clk) host_clear = 1'b1;
+      edges = 0;
+      wait_edge(PinSyncEdges + offset);
+      strike(1'b0);
+      repeat (3) @(negedge clk);
+      host_clear = 1'b0;
+      repeat (10) @(negedge clk);
+      check(alert_n == (offset > 0) && !alert_p && clr_n_rises == 1, name);
+    end
 
     // host_clear of P with an N strike already in the synchroniser
     for (int offset = -3; offset <= 3; offset++) begin
@@ -392,9 +504,7 @@ module ebedge_cal_tb;
     // recal is seen on the edge after the trial's CLR rises
     start(0, 10, 20);
     wait_edge(FirstTrialEdge + 2 * TrialCycles);
-    recal = 1'b1;
-    edges = 0;
-    busy_fall_edge = -1;
+    raise_recal();
     wait_edge(3);
     check(clr_n && clr_p, "recal_under_trial_clear_setup");
     clr_n_rises = 0;
@@ -406,12 +516,15 @@ module ebedge_cal_tb;
 
     // schedule invariants
     check(code_under_clear == 0, "code_applied_with_clr_low");
-    check(busy_run_max <= BusyBound, "busy_bound");
-    check(busy_run_max == BusyBound, "busy_bound_reached");
+    check(clr_rises_early == 0, "code_settled_before_clr");
+    check(clr_rises_off_edge == 0, "clr_rises_on_falling_edge");
+    check(clr_n_rises > 0 && clr_p_rises > 0, "clr_rises_seen");
+    check(busy_falls_off == 0, "busy_fixed_length");
+    check(busy_falls > SweepRuns, "busy_falls_seen");
 
-    if (checks < PlannedChecks) begin
+    if (checks != PlannedChecks) begin
       failures++;
-      $display("failed: only %0d of %0d checks ran", checks, PlannedChecks);
+      $display("failed: %0d checks ran, %0d planned", checks, PlannedChecks);
     end
     $display("checks = %0d", checks);
     $display("known_misses = %0d", known_misses);
