@@ -29,7 +29,7 @@ First review
        of the bulk node, so the sink carries well leakage only.
      - path_delay row at every corner, with ``bulk_offset_n_mv``, ``bulk_offset_p_mv`` and the
        sinks' idle currents printed before the clock starts
-     - idle offsets within 40 mV at every corner (at most 24 mV on nbulk, 26 mV on pbulk); path_delay met at every corner (at most 1.18 %, ss_cold); sink idle currents not yet printed by the bench
+     - idle offsets within 40 mV at every corner (at most 24 mV on nbulk, 26 mV on pbulk), sink idle currents at most 92 pA (N) and 4.5 nA (P), both at ff_hot; path_delay met at every corner (at most 1.18 %, ss_cold)
    * - R2
      - The decision node was slewed by the DAC current, giving 4 to 8 ns to the latch at
        ss_cold against the 1.5 ns latency limit.
@@ -37,7 +37,7 @@ First review
      - The DAC sets the replica current only. A cascode keeps the comparator's drain off the
        decision node, which slews on a fixed load current of at least 4 uA.
      - latency_n and latency_p at every corner, each printed with the calibrated codes
-     - latency_n met at tt, ff_cold and ff_hot; latency_p missed; neither measured at ss_hot and ss_cold
+     - latency_n met at tt, ff_cold and ff_hot, missed at ss_hot (1.96 ns) and ss_cold (no flag); latency_p missed at every corner (no flag)
    * - R3
      - Flags raised in the clear cycles or in the last two cycles of a trial were lost, so only
        14 of 16 register states were judged.
@@ -48,7 +48,7 @@ First review
      - logic bench, one flagging transition at each of the 16 phases and every threshold, and
        a single flag on each edge of the first trial; cal_code_quiet and cal_code_below at every
        corner
-     - logic bench passes; cal_code_quiet met where measured, cal_code_below missed at ff_cold and ff_hot
+     - logic bench passes; cal_code_quiet met at every corner, cal_code_below met at tt and missed at the other four
    * - R4
      - Code 0 was never tried, so a sensor quiet at code 0 got code 2.
      - medium
@@ -73,7 +73,7 @@ First review
        while busy.
      - function bench at every corner (P strike while CLR_P is high, recal with alert_p
        pending), logic bench cases for host_clear and recal in every state
-     - function met at tt and ff_hot; logic bench passes
+     - function met at tt, ss_hot, ff_cold and ff_hot, missed at ss_cold (N strike not flagged); logic bench passes
    * - R7
      - Bridges at ngspice's defaults drove 1 V with 1 ns edges and put 0.5 V on every line
        while the logic was unknown, and FLAG had no load.
@@ -81,7 +81,7 @@ First review
      - Bridges at vdd with out_undef 0 and 100 ps edges, kit buffers driving D4..D0 and CLR, a
        dfxtp_1 D input loading each FLAG.
      - function bench at ff_cold and ss_cold, reset test in Icarus
-     - function missed at ff_cold (false alert) and ss_cold (calibration restart); reset test passes
+     - function met at ff_cold, missed at ss_cold (N strike not flagged); reset test passes
    * - R8
      - The struck cell's body sat on the far side of the bulk resistance, so every bulk
        resistance behaved as 0 ohm.
@@ -103,7 +103,7 @@ First review
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - 121 CPU s per simulated microsecond; .ci/run on a clean clone took 34 minutes on 8 cores
+     - 84 CPU s per simulated microsecond; .ci/run on a clean clone took 28 minutes on 8 cores
 
 Second review
 -------------
@@ -126,7 +126,7 @@ Second review
        switching current more than a strike. The switching charge was measured before the
        sensor was sized.
      - detect_ratio_n and detect_ratio_p at every corner, after calibration at that corner
-     - detect_ratio_n met at tt, ff_cold and ff_hot (at most 0.59); detect_ratio_p missed (3.14 at tt)
+     - detect_ratio_n met at tt, ff_cold and ff_hot (at most 0.59), missed at ss_hot (0.92) and ss_cold (at least 5.16); detect_ratio_p missed at every corner but ff_cold (0.89 to 4.26)
    * - S2
      - A strike just before recal or host_clear was erased by the mask that follows.
      - medium

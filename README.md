@@ -30,38 +30,65 @@ raises no flag while the protected logic switches and adding one code of margin.
    +-------------------------------------------------------+
 ```
 
+## Operation
+
+| Pin | Direction | Function |
+|---|---|---|
+| `clk` | in | 100 MHz clock of the protected logic |
+| `rst_n` | in | asynchronous reset, active low, released through a two-flop synchroniser |
+| `recal` | in | a rising edge starts a new calibration |
+| `host_clear` | in | a rising edge clears a pending alert and its latch; ignored while `busy` |
+| `alert_n`, `alert_p` | out | sticky strike alerts of the N- and P-sensor |
+| `busy` | out | high while calibrating |
+| `fail` | out | a threshold saturated at code 31 |
+
+After `rst_n` rises, both thresholds are calibrated in parallel. Each of six trial slots lasts 21
+cycles. A trial applies its code on a rising clock edge with `CLR` low, raises `CLR` on the
+falling edge 2.5 cycles later, and then judges the flag over the next 16 register transitions.
+Five trials find the largest flagged code by successive approximation, and the sixth tries code
+0 when the first five were quiet or otherwise settles the final code, the lowest quiet code plus
+one. Calibration therefore always takes the same time: `busy` falls exactly 133 cycles after
+`rst_n` rises and 136 cycles after `recal` rises (1.33 us and 1.36 us at 100 MHz), and the benches
+take their windows from these counts.
+
+In monitoring, a flag that reaches the logic through its synchroniser raises the sensor's alert,
+which stays high through any `recal` until `host_clear`. A strike during calibration can only
+raise the chosen code. Nothing reports it, so the host should pulse `recal` periodically to bound
+how long a raised threshold stays.
+
 ## Results
 
 The figures below come from one `signoff run signoff/ebedge.toml` of this revision, made in a
 fresh clone before it landed. Every figure is a schematic figure: the sensors are simulated from
 their SPICE netlists and the sky130_fd_sc_hd cells from their extracted layouts (with junction
-areas and wire capacitance). No sensor layout exists yet. "n/m" means that the run gave no
-value, because calibration restarted and had not finished when the bench expected it to (see
-the design note on calibration restarts). A range gives the least and greatest of the five
-mismatch samples that gave a value.
+areas and wire capacitance). No sensor layout exists yet. A range gives the least and greatest
+of the five mismatch samples. "no flag in T" means that the flag had not risen T after the strike
+when the run ended, and that bound is the row's figure.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | | | | |
-| function_corners | at least 1 | 1 | 0 | 0 | 0 | 1 |
-| detect_ratio_n | at most 0.8 | 0.59 | n/m | n/m | 0.48 | 0.50 |
-| detect_ratio_p | at most 0.8 | 3.14 | n/m | n/m | 0.89 | 2.58 |
-| false_flags (5 samples) | at most 0 | 0 (4 samples), 1 n/m | 0 (1), 4 n/m | 1 (1), 4 n/m | 0 (4), 1 n/m | 0 to 1 (4), 1 n/m |
-| latency_n | at most 1.5 ns | 0.91 | n/m | n/m | 0.54 | 0.84 |
-| latency_p | at most 1.5 ns | no flag in 39.8 | n/m | n/m | flag high before strike | no flag in 39.8 |
+| function_corners | at least 1 | 1 | 1 | 0 | 1 | 1 |
+| detect_ratio_n | at most 0.8 | 0.59 | 0.92 | 5.16 | 0.48 | 0.50 |
+| detect_ratio_p | at most 0.8 | 3.14 | 4.26 | 4.23 | 0.89 | 2.58 |
+| false_flags (5 samples) | at most 0 | 0 | 0 | 0 to 1 | 0 | 0 |
+| latency_n | at most 1.5 ns | 0.91 | 1.96 | no flag in 119.8 | 0.55 | 0.84 |
+| latency_p | at most 1.5 ns | no flag in 39.8 | no flag in 39.8 | no flag in 39.8 | no flag in 39.8 | no flag in 39.8 |
 | path_delay | at most 3 % | 0.61 | 0.83 | 1.18 | 0.43 | 0.33 |
-| cal_code_quiet | at most 0 | 0 | n/m | n/m | 0 | 0 |
-| cal_code_below | at least 1 | 1 | n/m | n/m | 0 | 0 |
+| cal_code_quiet | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| cal_code_below | at least 1 | 1 | 0 | 0 | 0 | 0 |
 | supply_current | at most 50 uA | 31.1 | | | | |
 | model_agreement | at most 10 % | no model yet | | | | |
-| bulk_200k (stretch) | at least 1 | 0 | n/m | n/m | 0 | 0 |
+| bulk_200k (stretch) | at least 1 | 0 | 0 | 0 | 0 | 0 |
 | logic_bench | at most 0 | 0 | | | | |
 | logic_reset | at most 0 | 0 | | | | |
 | flow_setup, flow_hold, flow_route | | no flow yet | | | | |
 
-Calibrated codes at tt are 10 (N) and 9 (P). The idle bulk offsets before the clock starts are
-printed by the path_delay bench: 19 mV on nbulk and 23 mV on pbulk at tt, at most 24 mV and
-26 mV over the five corners.
+The calibration bench gives codes 10, 9, 17, 13 and 17 (N) and 9, 8, 16, 10 and 5 (P) at tt,
+ss_hot, ss_cold, ff_cold and ff_hot. The path_delay bench prints the idle figures before the clock
+starts, at mid-code. The idle bulk offsets are 19 mV on nbulk and 23 mV on pbulk at tt, and at
+most 24 mV and 26 mV over the five corners. The diode sinks then carry 0.2 pA (N) and 2.3 pA (P)
+at tt, and at most 92 pA and 4.5 nA at ff_hot.
 
 
 ## Using it
@@ -77,10 +104,10 @@ numpy, scipy and pytest runs the measurements.
 | `make logic` | the logic's Icarus testbench and reset test |
 | `make dac-sweep` | all 32 DAC codes of both sensors at tt, with the worst DNL in LSB |
 
-The whole circuit with its logic simulates at about 121 CPU seconds per simulated microsecond
-(false_flags bench at tt: 297 s of ngspice analysis time for 2.45 us, reset, calibration and 100
-cycles). A run of `.ci/run` on a clean clone of this revision, on 8 cores shared with development runs,
-took 34 minutes of wall time, 2,022 s of it in the spec check.
+The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
+(false_flags bench at tt, sample 1: 206 s of ngspice analysis time for 2.45 us, reset, calibration
+and 100 cycles, in the sign-off run, which keeps eight simulations going). A run of `.ci/run` on a clean clone of this
+revision, on 8 cores, took 28 minutes of wall time, 1,654 s of it in the spec check.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
