@@ -5,8 +5,9 @@ from . import bench, calibrate, rig, signals, spice
 
 CYCLES = 100
 
-# The deck starts from its operating point, and at ss_cold a sensor settles for up to 100 ns,
-# so the first ten clears only settle it. Calibration applies each code to a settled sensor.
+# The deck starts from its operating point, and a sensor can flag in its first cycles while it
+# settles (the N-sensor did at ss_cold), so the first ten clears are not counted. Calibration
+# applies each code to a sensor that has been running.
 SETTLE = 10
 
 
