@@ -25,14 +25,14 @@ code, which fail does not report. The logic bench keeps its cases that expected 
 restored as known misses.
 
 With this change every row is measured at every corner, and cal_code_quiet is met at all five.
-cal_code_below is still missed at four corners, for two reasons seen in development runs of the
-calibration deck with the flags saved. At ss_hot the P-sensor flags at idle at code 4, and when
-the next trial raises the code to 6 its comparator is still recovering when CLR rises 2.5 cycles
-later, so the set-dominant latch stays set and code 6 is judged flagged although it is quiet over
-100 cycles. Step runs from an idle-flagging code to a quiet one, with the clear repeated every
-cycle, show P-sensor recoveries of up to 4.5 cycles at ss_hot (code 4 to 6) and 8.5 cycles at
-ff_cold (code 8 to 9), so the settle time before the clear must grow or the P comparator must
-recover faster. At ss_cold, ff_cold and
-ff_hot the N-sensor's switching peaks sit within a fraction of a code of its threshold, so a
-single trial of 16 transitions flags a code that then stays quiet over 100 cycles. That is a
-limit of discrimination by amplitude and is listed with the detection rows.
+cal_code_below is still missed at four corners, for two reasons seen in development runs
+(schematic sensors, extracted kit cells) of the calibration deck with the flags saved. At ss_hot
+the P-sensor flags at idle at code 4, and when the next trial raises the code to 6 its comparator
+is still recovering when CLR rises 2.5 cycles later, so the set-dominant latch stays set and code
+6 is judged flagged although it is quiet over 100 cycles. Step runs from an idle-flagging code to
+a quiet one, with the clear repeated every cycle, show P-sensor recoveries of up to 4.5 cycles at
+ss_hot (code 4 to 6) and 8.5 cycles at ff_cold (code 8 to 9), so the settle time before the clear
+must grow or the P comparator must recover faster. At ss_cold, ff_cold and ff_hot the N-sensor's
+switching peaks sit within a fraction of a code of its threshold, so a single trial of 16
+transitions flags a code that then stays quiet over 100 cycles. That is a limit of discrimination
+by amplitude and is listed with the detection rows.
