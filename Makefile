@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all run check test logic signoff dac-sweep clean
+.PHONY: all run check test logic signoff dac-sweep crossings clean
 
 all: build/ebedge_cal.vvp
 
@@ -26,6 +26,13 @@ check: all test signoff
 
 dac-sweep: all
 	$(SIGNOFF) sim signoff/ebedge.toml dac_sweep --corner tt --out build/dac_sweep
+
+crossings: all
+	@set -e; for corner in ff_low_hot ss_high_cold ss_cold_rc_low ff_hot_rc_high; do \
+	  for bench in latency path_delay; do \
+	    $(SIGNOFF) sim crossings/ebedge.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -66,3 +66,67 @@ All figures are schematic figures with extracted kit cells, from development dec
 start-up) that are not kept in the repository. The netlist of this attempt was not
 adopted, because it breaks the idle offset at code 31 and at ff_hot and the code-0
 flag at ff_cold, which the first cut meets.
+
+Third attempt: a folded comparator with a fast common-gate line
+---------------------------------------------------------------
+
+The third P-sensor folds the common-gate current into NMOS, so that the current that holds the
+bulk node and the current that slews the decision node are set apart. One common-gate line
+(pfet_01v8, w=4 l=0.25, body on VDD) has its source on the bulk node and its gate on a four-line
+replica, which carries 3 uA of base current plus the DAC. Three return lines on the replica gate
+feed the common-gate current back into the bulk node in their linear region. The common-gate
+drain drives an NMOS diode, mirrored with a gain of 7 through a cascode onto the decision node,
+which a 5 uA PMOS load pulls up through a cascode with its gate on VSS. An lvt follower clamps the
+decision node about 0.12 V below the trip point while the mirrored current exceeds the load, and
+an lvt trip device of w=1.26 against 0.5 uA drives the set input of the same latch as before.
+
+::
+
+    VDD ──┬───────────┬────────────────────┬──────────────┐
+        replica     return x3           load 5 uA      clamp bias
+        (diode, vg)   │ gate vg            │              │
+          │          BULK ── sink        cascode (VSS)  lvt diodes ─ vclamp
+         DAC +        │                    │              │
+         3 uA base   common-gate (vg)      ├── decision ──┴─ lvt follower
+                      │                    │      │
+                     fold (NMOS diode)    cascode (vclamp)  trip (lvt) ── latch ── FLAG
+                      └──── mirror x7 ─────┘
+
+The common-gate line is short and small because a gate of several square micrometres fed the
+bulk voltage's derivative into the fold node (see the failure note on common-gate charge fed
+through to the fold node). The bulk node now sees only about 100 uS at idle, so a strike holds it
+for a few nanoseconds while the switching spikes stay near 100 ps wide.
+
+The figures below are schematic figures with extracted kit cells, at tt. The operating-point
+figures come from a development deck that holds the P-sensor alone with 200 fF on its bulk node,
+and the strike and count figures from development decks with the protected register.
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          code 0      code 8      code 16     code 31
+==============================  ==========  ==========  ==========  ==========
+Idle offset (mV)                16.4        17.1        17.8        18.9
+Common-gate current (uA)        0.63        1.01        1.38        2.04
+DC threshold on the bulk (mV)   -19.2       4.3         19.7        39.8
+P-sensor supply (uA)            9.9         14.1        18.0        25.5
+==============================  ==========  ==========  ==========  ==========
+
+The supply figure includes the 1 uA bias current. In the strike deck the latency strike (350 uA,
+tf 30 ps, 2 kohm) is flagged after 1.09 ns at code 7 and 1.51 ns at code 9.
+
+The latency bench at tt (`signoff sim signoff/ebedge.toml latency --corner tt`) calibrates the
+P-sensor to code 18, and flag_p does not rise within 39.8 ns of the strike. The calibration bench
+at tt gives code 18 as well and counts no flag over 100 cycles at code 17 or at code 16, so
+cal_code_quiet is met and cal_code_below is missed. The calibration trial at code 16 therefore
+saw a flag that 100 cycles at a settled code do not show. Code 16 is the first trial after reset,
+so the likely cause is a comparator that has not recovered from the idle flag of the code applied
+before it when CLR rises 2.5 cycles later. This was not yet confirmed with a saved waveform. The
+false_flags, sensitivity, path_delay, supply and function benches were not run on this netlist,
+and no corner other than tt was simulated.
+
+A 4 fF MOS capacitor on the fold node, added to filter the switching spikes further, left the
+calibrated code at 18 and the latency row unflagged in the same latency bench at tt, and was not
+kept.
+
+The netlist of this attempt was not adopted, because it meets no row that the first cut misses
+and its calibration lands on a code at which the latency strike is not flagged. The P-sensor of
+the design stays the first cut.
