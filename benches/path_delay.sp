@@ -18,32 +18,33 @@ xdir clkd r0 r1 r2 r3 vdd 0 0 vdd 0 vdd ebedge_register
 .ic v(xreg.xq0.a_1059_315)={vdd} v(xreg.xq1.a_1059_315)={vdd} v(xreg.xq2.a_1059_315)={vdd} v(xreg.xq3.a_1059_315)={vdd}
 + v(xdir.xq0.a_1059_315)={vdd} v(xdir.xq1.a_1059_315)={vdd} v(xdir.xq2.a_1059_315)={vdd} v(xdir.xq3.a_1059_315)={vdd}
 
-* sensors at mid-code, latches cleared at 20 ns
+* sensors at code 16, then at code 31 in the second run, latches cleared at 20 ns
 xpair nbulk pbulk ibias_n ibias_p dn0 dn1 dn2 dn3 dn4 clr_n flag_n dp0 dp1 dp2 dp3 dp4 clr_p flag_p vdd 0 ebedge_pair
-vmid mid 0 {vdd}
+.param code0=0 code1=0 code2=0 code3=0 code4=1
+vb0 b0 0 {code0*vdd}
+vb1 b1 0 {code1*vdd}
+vb2 b2 0 {code2*vdd}
+vb3 b3 0 {code3*vdd}
+vb4 b4 0 {code4*vdd}
 vclr clr_in 0 pulse(0 {vdd} 20n 100p 100p 10n 1u)
-xpn 0 0 0 0 mid clr_in dn0 dn1 dn2 dn3 dn4 clr_n flag_n clk vdd 0 ebedge_ports
-xpp 0 0 0 0 mid clr_in dp0 dp1 dp2 dp3 dp4 clr_p flag_p clk vdd 0 ebedge_ports
+xpn b0 b1 b2 b3 b4 clr_in dn0 dn1 dn2 dn3 dn4 clr_n flag_n clk vdd 0 ebedge_ports
+xpp b0 b1 b2 b3 b4 clr_in dp0 dp1 dp2 dp3 dp4 clr_p flag_p clk vdd 0 ebedge_ports
 
 .tran 10p 235n 0 10p
 .save v(clk) v(clkd) v(q0) v(q1) v(q2) v(q3) v(r0) v(r1) v(r2) v(r3) v(nbulk) v(pbulk) v(vdd)
 + @m.xpair.xsn.xsink.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpair.xsp.xsink.msky130_fd_pr__pfet_01v8[id]
 + v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3)
 
-* idle figures before the clock starts
-.meas tran nbulk_idle avg v(nbulk) from=40n to=58n
-.meas tran pbulk_idle avg v(pbulk) from=40n to=58n
-.meas tran bulk_offset_n_mv param='nbulk_idle*1000'
-.meas tran bulk_offset_p_mv param='(vdd-pbulk_idle)*1000'
-
 .control
 run
-meas tran sink_n_idle avg @m.xpair.xsn.xsink.msky130_fd_pr__nfet_01v8_lvt[id] from=40n to=58n
-meas tran sink_p_idle avg @m.xpair.xsp.xsink.msky130_fd_pr__pfet_01v8[id] from=40n to=58n
-let sink_current_n_pa = abs(sink_n_idle) * 1e12
-let sink_current_p_pa = abs(sink_p_idle) * 1e12
-print sink_current_n_pa sink_current_p_pa
-wrdata path_delay.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(r0) v(r1) v(r2) v(r3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3)
+wrdata path_delay_16.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(r0) v(r1) v(r2) v(r3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3) v(nbulk) v(pbulk) v(vdd) @m.xpair.xsn.xsink.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpair.xsp.xsink.msky130_fd_pr__pfet_01v8[id]
+alterparam code0=1
+alterparam code1=1
+alterparam code2=1
+alterparam code3=1
+reset
+run
+wrdata path_delay_31.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xreg.d0) v(xreg.d1) v(xreg.d2) v(xreg.d3) v(r0) v(r1) v(r2) v(r3) v(xdir.d0) v(xdir.d1) v(xdir.d2) v(xdir.d3) v(nbulk) v(pbulk) v(vdd) @m.xpair.xsn.xsink.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpair.xsp.xsink.msky130_fd_pr__pfet_01v8[id]
 quit
 .endc
 .end

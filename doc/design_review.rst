@@ -27,8 +27,9 @@ First review
      - high
      - A return device sized for 1.3 to 2 times the comparator's idle current pulls it back out
        of the bulk node, so the sink carries well leakage only.
-     - path_delay row at every corner, with ``bulk_offset_n_mv``, ``bulk_offset_p_mv`` and the
-       sinks' idle currents printed before the clock starts
+     - path_delay row at every corner, judged at code 16 and at code 31, with
+       ``bulk_offset_n_mv``, ``bulk_offset_p_mv``, their code-31 twins and the sinks' idle
+       currents printed before the clock starts
      - idle offsets within 40 mV at every corner (at most 24 mV on nbulk, 26 mV on pbulk), sink idle currents at most 92 pA (N) and 4.5 nA (P), both at ff_hot; path_delay met at every corner (at most 1.18 %, ss_cold)
    * - R2
      - The decision node was slewed by the DAC current, giving 4 to 8 ns to the latch at

@@ -46,6 +46,16 @@ def intervals_flagged(time, volts, level, bounds):
     return sum(high_in(time, volts, level, start, stop) for start, stop in zip(bounds[:-1], bounds[1:]))
 
 
+def average(time, values, start, stop):
+    """Time-weighted mean of the samples between start and stop."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples between {start} and {stop}")
+    span = time[inside][-1] - time[inside][0]
+    return float(np.trapezoid(values[inside], time[inside]) / span)
+
+
 def worst(items, key=abs):
     """The (name, value) whose value is largest by key."""
     items = list(items)

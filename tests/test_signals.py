@@ -66,3 +66,11 @@ def test_worst_of_nothing_fails():
 def test_code_of_bits_least_significant_first():
     assert signals.code_of([1.8, 0, 0, 0, 1.8], 0.9) == 17
     assert signals.code_of([0, 1.8, 1.8, 0, 0], 0.9) == 6
+
+
+def test_average_is_time_weighted():
+    time = np.array([0, 1e-9, 2e-9, 10e-9])
+    volts = np.array([0.0, 1.0, 1.0, 1.0])
+    assert signals.average(time, volts, 0, 10e-9) == pytest.approx(0.95)
+    with pytest.raises(ValueError, match="two samples"):
+        signals.average(time, volts, 3e-9, 4e-9)

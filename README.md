@@ -86,7 +86,9 @@ when the run ended, and that bound is the row's figure.
 
 The calibration bench gives codes 10, 9, 17, 13 and 17 (N) and 9, 8, 16, 10 and 5 (P) at tt,
 ss_hot, ss_cold, ff_cold and ff_hot. The path_delay bench prints the idle figures before the clock
-starts, at mid-code. The idle bulk offsets are 19 mV on nbulk and 23 mV on pbulk at tt, and at
+starts. That run measured them at mid-code only: the bench now runs at code 16 and again at code
+31, prints both sets (the code-31 ones named `bulk_offset_n_code31_mv` and so on) and judges the
+worse path-delay change of the two. The idle bulk offsets are 19 mV on nbulk and 23 mV on pbulk at tt, and at
 most 24 mV and 26 mV over the five corners. The diode sinks then carry 0.2 pA (N) and 2.3 pA (P)
 at tt, and at most 92 pA and 4.5 nA at ff_hot.
 
