@@ -150,10 +150,12 @@ Second review
      - Striking one node at one clock level can pass the detection ratio while a weaker node
        flips unflagged.
      - medium
-     - None yet. The sensitivity bench strikes both slave-latch nodes of bit 3 with the clock
-       low (NMOS drain on the high node, PMOS drain on the low one). The master latch at clock
-       high and strikes just after a clock edge are not yet run.
-     - sensitivity bench, partly
+     - The sensitivity bench strikes bit 3's slave-latch nodes with the clock low, its
+       master-latch nodes with the clock high and the output of its xor2_1 next-state gate, each
+       with the NMOS drain on a high node and the PMOS drain on a low one. A latch node counts
+       as upset when it ends flipped, the gate output when it crosses VDD/2. Strikes just after
+       a clock edge are not yet run.
+     - sensitivity bench, ten cases, each side's ratio the worst of its five
      - open, listed
    * - S5
      - A sensor whose mismatch makes code 0 quiet passes calibration with its offset still in

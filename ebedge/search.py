@@ -9,6 +9,23 @@ class Unbracketed(ValueError):
         self.side = side
 
 
+def bracket(test, grid, start):
+    """(low, high), neighbours on the rising grid with test(low) False and test(high) True,
+    found by walking from grid[start] towards the change."""
+    index = start
+    if test(grid[index]):
+        while index > 0:
+            index -= 1
+            if not test(grid[index]):
+                return grid[index], grid[index + 1]
+        raise Unbracketed(f"the test already holds at the lowest grid point {grid[0]}", "low")
+    while index < len(grid) - 1:
+        index += 1
+        if test(grid[index]):
+            return grid[index - 1], grid[index]
+    raise Unbracketed(f"the test does not hold at the highest grid point {grid[-1]}", "high")
+
+
 def threshold(test, low, high, steps):
     """Narrow [low, high] in which test turns from False to True, by steps bisections.
 

@@ -1,68 +1,146 @@
-"""Command bench: calibrate, then bisect the strike I0 at tf 15 ps for detection and for a flip of
-bit 3's slave latch, on both of its storage nodes, NMOS and PMOS drains, with the calibrated codes
-driven through kit buffers. A side's ratio is its worst node's."""
+"""Command bench: calibrate, then find the strike I0 at tf 15 ps that is flagged and the I0 that
+upsets bit 3, on each struck node of its latches and its next-state gate, with the calibrated
+codes driven through kit buffers. A side's ratio is its worst case's."""
+
+from typing import NamedTuple
 
 from . import bench, calibrate, rig, search, spice
 
-STEPS = 9
-LOWEST, HIGHEST = 1e-6, 3e-3
+# coarse grid in octaves, entered at 400 uA, then bisection inside the octave found
+GRID = [12.5e-6 * 2**octave for octave in range(9)]
+START = GRID.index(400e-6)
+STEPS = 7
+FALL = 15e-12
 
-# (side, node, Q3): the NMOS-drain strike needs its node high, the PMOS-drain strike needs it low
-CASES = [("n", "a", 0), ("n", "b", 1), ("p", "a", 1), ("p", "b", 0)]
+
+class Case(NamedTuple):
+    side: str
+    node: str
+    clock: int
+    q3: int
+    latch: bool
+
+
+# An NMOS-drain strike needs its node high and a PMOS-drain strike needs it low. Slave nodes are
+# struck with the clock low, master nodes with the clock high, d3 (q3 xor c2, c2 low) with the
+# clock low, where the master follows it.
+CASES = [
+    Case("n", "a1059", 0, 0, True), Case("n", "a891", 0, 1, True),
+    Case("n", "a466", 1, 0, True), Case("n", "a634", 1, 1, True),
+    Case("n", "d3", 0, 1, False),
+    Case("p", "a1059", 0, 1, True), Case("p", "a891", 0, 0, True),
+    Case("p", "a466", 1, 1, True), Case("p", "a634", 1, 0, True),
+    Case("p", "d3", 0, 0, False),
+]
+NODES = sorted({case.node for case in CASES})
+NAMES = (["flag_n_before", "flag_p_before", "flag_n_after", "flag_p_after", "nbulk_peak", "pbulk_dip"]
+         + [f"{node}_{what}" for node in NODES for what in ("start", "low", "high", "end")])
+
+
+def strike_params(case, peak):
+    sources = {f"i0{side}_{node}": 0 for side in "np" for node in NODES}
+    return sources | {f"i0{case.side}_{case.node}": peak, "q3": case.q3, "clock": case.clock, "tf": FALL}
+
+
+def ready(case, found, vdd):
+    """The struck node holds the state its drain can upset."""
+    start = found[f"{case.node}_start"]
+    return start > vdd / 2 if case.side == "n" else start < vdd / 2
+
+
+def detected(case, found, vdd):
+    return found[f"flag_{case.side}_after"] > vdd / 2
+
+
+def flipped(case, found, vdd):
+    """A latch node is judged by its end state, the gate output by whether it crossed VDD/2."""
+    if case.side == "n":
+        return found[f"{case.node}_{'end' if case.latch else 'low'}"] < vdd / 2
+    return found[f"{case.node}_{'end' if case.latch else 'high'}"] > vdd / 2
 
 
 class Trials:
-    def __init__(self, folder, vdd, codes, fall):
-        self.folder, self.vdd, self.fall, self.count = folder, vdd, fall, 0
-        self.params = calibrate.code_params(codes)
+    """Strike runs at the calibrated codes, each (case, I0) simulated once."""
 
-    def strike(self, side, node, q3, peak):
-        self.count += 1
-        sources = {f"i0{one}{two}": 0 for one in "np" for two in "ab"}
-        params = self.params | sources | {f"i0{side}{node}": peak, "q3": q3, "tf": self.fall}
-        names = [f"flag_{side}_before", f"flag_{side}_after", f"node_{node}_end", "nbulk_peak", "pbulk_dip"]
-        found = spice.measures(rig.run(self.folder, f"strike{self.count}", "strike.sp", params), names)
-        if found[f"flag_{side}_before"] > self.vdd / 2:
-            raise spice.SimulationError(f"the {side} flag is high before the strike at the calibrated code")
-        return found
+    def __init__(self, simulate, vdd):
+        self.simulate, self.vdd, self.done = simulate, vdd, {}
 
-    def detected(self, side, node, q3):
-        return lambda peak: self.strike(side, node, q3, peak)[f"flag_{side}_after"] > self.vdd / 2
+    def strike(self, case, peak):
+        key = (case, round(peak * 1e12))
+        if key not in self.done:
+            found = self.simulate(strike_params(case, peak))
+            if not ready(case, found, self.vdd):
+                raise spice.SimulationError(f"node {case.node} is not in the state that a {case.side} strike upsets")
+            if found[f"flag_{case.side}_before"] > self.vdd / 2:
+                raise spice.SimulationError(f"the {case.side} flag is high before the strike at the calibrated code")
+            self.done[key] = found
+        return self.done[key]
 
-    def flipped(self, side, node, q3):
-        # the NMOS-drain strike pulls its high node down, the PMOS-drain strike pulls its low node up
-        if side == "n":
-            return lambda peak: self.strike(side, node, q3, peak)[f"node_{node}_end"] < self.vdd / 2
-        return lambda peak: self.strike(side, node, q3, peak)[f"node_{node}_end"] > self.vdd / 2
+    def test(self, judge, case):
+        return lambda peak: judge(case, self.strike(case, peak), self.vdd)
+
+    @property
+    def count(self):
+        return len(self.done)
 
 
-def bounded(test, name):
-    """(low, high) of the threshold, with None for the side of the bracket that never closed."""
+def bounds(test, name):
+    """(low, high) of the threshold; high is None where nothing happened up to the grid's top."""
     try:
-        return search.threshold(test, LOWEST, HIGHEST, STEPS)
+        low, high = search.bracket(test, GRID, START)
     except search.Unbracketed as error:
         if error.side == "low":
-            raise spice.SimulationError(f"{name} happens already at {LOWEST * 1e6:g} uA") from None
-        print(f"no {name} up to {HIGHEST * 1e6:g} uA")
-        return HIGHEST, None
+            raise spice.SimulationError(f"{name} happens already at {GRID[0] * 1e6:g} uA") from None
+        print(f"no {name} up to {GRID[-1] * 1e6:g} uA")
+        return GRID[-1], None
+    return search.threshold(test, low, high, STEPS)
+
+
+def case_result(trials, case):
+    """(detected I0, flip I0, ratio). An open bracket gives a bound: no detection makes the ratio at
+    least top / flip, no flip makes it at most detect / top."""
+    label = f"{case.side} {{}} at node {case.node}"
+    detect = bounds(trials.test(detected, case), label.format("detection"))
+    flip = bounds(trials.test(flipped, case), label.format("flip"))
+    detected_at = detect[1] if detect[1] is not None else detect[0]
+    return detected_at, flip[0], detected_at / flip[0]
+
+
+def worst_ratios(results):
+    """{side: (ratio, node)} of the largest ratio of each side, from {case: (detect, flip, ratio)}."""
+    worst = {}
+    for case, (_, _, ratio) in results.items():
+        if case.side not in worst or ratio > worst[case.side][0]:
+            worst[case.side] = (ratio, case.node)
+    if set(worst) != {"n", "p"}:
+        raise ValueError(f"cases cover sides {sorted(worst)}, both n and p needed")
+    return worst
+
+
+def simulator(folder, codes):
+    count = 0
+
+    def simulate(params):
+        nonlocal count
+        count += 1
+        text = rig.run(folder, f"strike{count}", "strike.sp", calibrate.code_params(codes) | params)
+        return spice.measures(text, NAMES)
+
+    return simulate
 
 
 def main():
     folder, vdd = bench.folder(), bench.vdd()
     codes, busy_end, failed = calibrate.calibrate(folder, vdd)
     calibrate.show(codes, busy_end, failed)
-    trials, worst = Trials(folder, vdd, codes, 15e-12), {}
-    for side, node, q3 in CASES:
-        detect = bounded(trials.detected(side, node, q3), f"{side} detection at node {node}")
-        flip = bounded(trials.flipped(side, node, q3), f"{side} flip at node {node}")
-        # an open bracket gives a bound: no detection makes the ratio at least HIGHEST / flip,
-        # no flip makes it at most detect / HIGHEST
-        detected = detect[1] if detect[1] is not None else detect[0]
-        bench.show(f"detect_i0_{side}{node}_ua", detected * 1e6)
-        bench.show(f"flip_i0_{side}{node}_ua", flip[0] * 1e6)
-        worst[side] = max(worst.get(side, 0.0), detected / flip[0])
-    for side in "np":
-        bench.show(f"detect_ratio_{side}", worst[side])
+    trials, results = Trials(simulator(folder, codes), vdd), {}
+    for case in CASES:
+        results[case] = case_result(trials, case)
+        bench.show(f"detect_i0_{case.side}_{case.node}_ua", results[case][0] * 1e6)
+        bench.show(f"flip_i0_{case.side}_{case.node}_ua", results[case][1] * 1e6)
+    for side, (ratio, node) in sorted(worst_ratios(results).items()):
+        bench.show(f"detect_ratio_{side}", ratio)
+        print(f"worst {side} case at node {node}")
     bench.show("strike_runs", trials.count)
 
 
