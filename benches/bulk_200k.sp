@@ -1,6 +1,7 @@
 ebedge bulk_200k
 * calibrate, then an NMOS-drain strike of 350 uA, tf 30 ps, on bit 3 behind 200 kohm of p-well
 .include dut.sp
+.include rails.sp
 .param rbulk_n=200k
 
 vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})

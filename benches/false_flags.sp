@@ -1,6 +1,7 @@
 ebedge false_flags
 * calibrate, then 100 cycles of counting with the alerts watched
 .include dut.sp
+.include rails.sp
 
 vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 vrecal recal_src 0 0

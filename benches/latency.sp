@@ -1,6 +1,7 @@
 ebedge latency
 * calibrate, then an NMOS-drain and a PMOS-drain strike of 350 uA, tf 30 ps, on bit 3 behind 2 kohm
 .include dut.sp
+.include rails.sp
 .param rbulk_n=2k rbulk_p=2k
 
 vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})

@@ -7,9 +7,10 @@ a tf 15 ps pulse were sampled at two or three points and the charge that reached
 the well depended on where the time points happened to fall. A 1.6 mA strike on a_1059_315
 pulled the node to -0.17 V that way and to 0 V once the pulse was resolved. The benches with a
 100 ps maximum step (function, latency, bulk_200k) can miss most of a strike or count it twice
-by the same mechanism, depending on the phase of the time points. The strike deck now adds a
-marker PWL source whose corners lie along the strike. ngspice takes a step of a tenth of the gap
-after each breakpoint, which resolves the rise and the tail.
+by the same mechanism, depending on the phase of the time points. The strike and function decks
+now add a marker PWL source whose corners lie along each strike. ngspice takes a step of a tenth
+of the gap after each breakpoint, which resolves the rise and the tail. The latency and bulk_200k
+decks have no marker yet.
 
 With the strike resolved, the N-sensor's detected I0 still moved with the maximum step: 500,
 450, 437 and 475 uA at 5, 20, 50 and 100 ps (NMOS drain on a_466_413 with the clock high, codes
