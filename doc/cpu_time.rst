@@ -1,0 +1,192 @@
+CPU time
+========
+
+The whole-circuit benches (function, false_flags, latency, bulk_200k and the calibration runs
+of the command benches) spend most of the sign-off CPU time, and false_flags alone runs 25 times
+in CI. This note profiles one false_flags run, measures what the calibration logic and its
+d_cosim bridges cost, and compares simulator settings against the figures they must not move.
+Every run here is at tt on the schematic sensors with extracted kit cells, with mismatch sample 1,
+on a machine shared with other simulations. CPU seconds therefore vary by about 20 % between
+repeats of one deck, while the counts of time points and iterations repeat exactly, so the
+comparisons rest on the counts and on the phase times of runs made side by side.
+
+Profile of a whole-circuit run
+------------------------------
+
+The run was made with ngspice's own accounting (``.options acct``), through a copy of the
+configuration that differs from ``signoff/ebedge.toml`` only in its options line
+(``options = "num_threads=1 acct"``)::
+
+    signoff sim build/hb/profile.toml false_flags --corner tt --out build/hb/prof
+
+The same deck was then run again in its own folder with the run's ``.spiceinit``, alone beside
+one other simulation (``ngspice -b run.sp``). It gave the same counts and figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+   * - Simulated time
+     - 2.45 us (reset, calibration, 100 cycles)
+   * - Circuit equations
+     - 2783
+   * - Time points (accepted, rejected)
+     - 36,025 (32,882, 3,143)
+   * - Newton iterations
+     - 132,254, 4.0 a time point
+   * - Total analysis time
+     - 192.9 s, 79 s per simulated microsecond
+   * - Device load
+     - 132.4 s (69 %)
+   * - Matrix factor
+     - 30.6 s (16 %)
+   * - Matrix solve
+     - 12.3 s (6 %)
+   * - Truncation error
+     - 6.0 s (3 %)
+   * - Netlist reading and expansion
+     - 1.8 s
+
+Loading the BSIM4 devices dominates. The mean step is 68 ps against the 100 ps maximum, so a
+larger maximum step would save little, and the step is set by the register's edges. The same
+deck gave 268 s of analysis time with six simulations running at once, for the same counts.
+
+Cost of the logic and its bridges
+---------------------------------
+
+In a copy of the deck the d_cosim instance and its bridges were replaced by sources that hold
+the codes at the calibrated values (12 and 9) and pulse each CLR once every 21 cycles, with the
+kit buffers and flag loads kept. busy and the alerts were held low, so that run has no figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time points (rejected)
+     - Iterations
+     - Analysis time
+   * - With the logic
+     - 36,025 (3,143)
+     - 132,254
+     - 192.9 s
+   * - Outputs held by sources
+     - 28,590 (44)
+     - 103,765
+     - 143.1 s
+
+The logic and its bridges add 7,400 time points (26 %) and 28,500 iterations (27 %), and
+nearly every rejected step (3,143 against 44), which points to the input bridges' threshold
+crossings, where the analog step is cut back to the event. The held run saves
+about 50 s of the 193 s. It does not change the codes during calibration, which accounts for a
+few of the saved points at most.
+
+Simulator settings
+------------------
+
+Strike deck (sensitivity bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strike deck had a 20 ps maximum step under the trapezoidal rule. The figure compared is the
+detected I0 of an NMOS-drain strike on a_466_413 with the clock high (codes 10 and 9), found by
+the bench's own search, whose resolution is 0.8 % of the octave it starts from. These were
+development runs of the strike deck outside signoff, with the run's header and netlist but
+without its ``.spiceinit``; the later signoff run of the bench gave the same 440.6 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Maximum step
+     - Detected I0 (uA)
+     - Analysis time a run
+   * - trapezoidal
+     - 5 ps
+     - 496.9 to 500.0
+     - 12.5 s
+   * - trapezoidal
+     - 20 ps
+     - 446.9 to 450.0
+     - 4.2 s
+   * - trapezoidal
+     - 50 ps
+     - 434.4 to 437.5
+     - 1.8 s
+   * - trapezoidal
+     - 100 ps
+     - 471.9 to 475.0
+     - 1.4 s
+   * - gear
+     - 5 ps
+     - 437.5 to 440.6
+     - 29.4 s
+   * - gear
+     - 20 ps
+     - 437.5 to 440.6
+     - 9.6 s
+   * - gear
+     - 100 ps
+     - 437.5 to 440.6
+     - 3.6 s
+
+Under the trapezoidal rule the N-sensor's idle decision node comes to rest at a level set by the
+step (see the failure note on strikes and the time step), so no step is right. Under gear the
+figure is the same from 5 to 100 ps. The strike deck now runs under gear with a 100 ps maximum
+step, which gives the right figure and takes 3.6 s a run of the 16 ns deck against 4.2 s under
+the old setting. The flip I0 of
+the same node was 787.5 to 790.6 uA under the trapezoidal rule at both 20 and 100 ps and 796.9
+uA in the signoff run under gear.
+
+Whole-circuit deck (false_flags)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each setting was added to the profiled deck and run with the run's ``.spiceinit``. The codes and
+the flag count must not change at all. The excursions are the largest and smallest bulk levels
+over 100 cycles, sampled at the time points, and are held to 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - code_n, code_p
+     - false_flags
+     - Excursions (mV)
+     - Time points (rejected)
+     - Factor and solve
+   * - as configured (SPARSE 1.3, trapezoidal)
+     - 12, 9
+     - 0
+     - 38.81, 45.10
+     - 36,025 (3,143)
+     - 42.9 s
+   * - ``klu``
+     - 13, 9
+     - 0
+     - 38.72, 45.08
+     - 36,060 (3,148)
+     - 24.6 s
+   * - ``method=gear``
+     - 12, 9
+     - 0
+     - 37.98, 45.18
+     - 43,146 (5,246)
+     - 44.9 s
+
+KLU saves about 18 s of factor and solve time in a 190 s run, but it moved code_n from 12 to 13,
+so it is not taken. Gear kept the codes but moved the N excursion by 0.8 mV and took 20 % more
+time points, so it is not taken either. No setting in ``signoff/ebedge.toml`` or in the
+whole-circuit decks was changed.
+
+Commands
+--------
+
+Each variant is the profiled ``run.sp`` in a copy of its run folder, beside the folder's
+``cells.spice``, the link to the logic image and the run's ``.spiceinit``, run as
+``ngspice -b run.sp``. The ``klu`` and ``method=gear`` variants append the setting to the deck's
+``.option`` line. The held variant deletes the ``ain``, ``acal`` and ``aout`` instances and their
+models from ``ebedge_interface`` and drives ``dn0_a`` to ``dp4_a``, ``clr_n_a``, ``clr_p_a``,
+``alert_n``, ``alert_p``, ``busy`` and ``fail`` from voltage sources. The strike-deck variants
+set the method and the maximum step in the control block and the deck of the sensitivity bench.
+The bench itself was then run as::
+
+    signoff sim signoff/ebedge.toml sensitivity --corner tt --out build/hb/sensitivity
