@@ -8,7 +8,12 @@ vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 vrecal recal_src 0 0
 vhost host_clear_src 0 0
 
-istn xreg.xq3.a_1059_315 nlocal exp(0 350u 1.5002u 5p 1.5002u 30p)
+.param tn=1.5002u
+istn xreg.xq3.a_1059_315 nlocal exp(0 350u {tn} 5p {tn} 30p)
+
+* ngspice sets no breakpoint for an EXP source and steps over its 5 ps rise, so the corners of
+* this marker put breakpoints along the strike, each followed by a short step
+vmarkn markn 0 pwl(0 0 {tn} 0 {tn+2.5p} 1 {tn+5p} 0 {tn+10p} 1 {tn+20p} 0 {tn+35p} 1 {tn+60p} 0 {tn+90p} 1 {tn+120p} 0 {tn+180p} 1)
 
 .tran 100p 1.52u 0 100p
 .save v(busy) v(flag_n) v(nlocal) v(nbulk) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(xreg.xq3.a_1059_315)

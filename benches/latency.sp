@@ -10,8 +10,14 @@ vhost host_clear_src 0 0
 
 * both on bit 3's slave node a_1059_315, high at count 6 for the NMOS drain and low at count 14
 * for the PMOS drain
-istn xreg.xq3.a_1059_315 nlocal exp(0 350u 1.5002u 5p 1.5002u 30p)
-istp plocal xreg.xq3.a_1059_315 exp(0 350u 1.5802u 5p 1.5802u 30p)
+.param tn=1.5002u tp=1.5802u
+istn xreg.xq3.a_1059_315 nlocal exp(0 350u {tn} 5p {tn} 30p)
+istp plocal xreg.xq3.a_1059_315 exp(0 350u {tp} 5p {tp} 30p)
+
+* ngspice sets no breakpoint for an EXP source and steps over its 5 ps rise, so the corners of
+* these markers put breakpoints along each strike, each followed by a short step
+vmarkn markn 0 pwl(0 0 {tn} 0 {tn+2.5p} 1 {tn+5p} 0 {tn+10p} 1 {tn+20p} 0 {tn+35p} 1 {tn+60p} 0 {tn+90p} 1 {tn+120p} 0 {tn+180p} 1)
+vmarkp markp 0 pwl(0 0 {tp} 0 {tp+2.5p} 1 {tp+5p} 0 {tp+10p} 1 {tp+20p} 0 {tp+35p} 1 {tp+60p} 0 {tp+90p} 1 {tp+120p} 0 {tp+180p} 1)
 
 .tran 100p 1.62u 0 100p
 .save v(busy) v(flag_n) v(flag_p) v(nlocal) v(plocal) v(nbulk) v(pbulk)

@@ -7,10 +7,12 @@ a tf 15 ps pulse were sampled at two or three points and the charge that reached
 the well depended on where the time points happened to fall. A 1.6 mA strike on a_1059_315
 pulled the node to -0.17 V that way and to 0 V once the pulse was resolved. The benches with a
 100 ps maximum step (function, latency, bulk_200k) can miss most of a strike or count it twice
-by the same mechanism, depending on the phase of the time points. The strike and function decks
-now add a marker PWL source whose corners lie along each strike. ngspice takes a step of a tenth
-of the gap after each breakpoint, which resolves the rise and the tail. The latency and bulk_200k
-decks have no marker yet.
+by the same mechanism, depending on the phase of the time points. Every deck that strikes now adds a
+marker PWL source whose corners lie along each strike. ngspice takes a step of a tenth of the gap
+after each breakpoint, which resolves the rise and the tail. With the markers the latency bench
+gave 0.87 ns for latency_n and a local well peak of 0.235 V at tt, against 0.91 ns and 0.22 V in
+the last sign-off run, and bulk_200k a local well peak of 0.46 V against 0.49 V, still without a
+flag (signoff sim at tt, schematic sensors).
 
 With the strike resolved, the N-sensor's detected I0 still moved with the maximum step: 500,
 450, 437 and 475 uA at 5, 20, 50 and 100 ps (NMOS drain on a_466_413 with the clock high, codes

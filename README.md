@@ -110,7 +110,7 @@ The whole circuit with its logic simulates at about 84 CPU seconds per simulated
 (false_flags bench at tt, sample 1: 206 s of ngspice analysis time for 2.45 us, reset, calibration
 and 100 cycles, in the sign-off run, which keeps eight simulations going). A run of `.ci/run` on
 a clean clone of this revision, on 8 cores, took 28 minutes of wall time, 1,654 s of it in the
-spec check. The design note CPU time (`doc/cpu_time.rst`) profiles that run and compares
+spec check. The design note CPU time profiles that run and compares
 simulator settings against the figures they must not move.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
