@@ -81,6 +81,17 @@ crossings, where the analog step is cut back to the event. The held run saves
 about 50 s of the 193 s. It does not change the codes during calibration, which accounts for a
 few of the saved points at most.
 
+Start-up in the function bench
+------------------------------
+
+The function bench starts from a 1 us supply ramp and simulates 4.48 us. At tt it took 13.6 CPU
+minutes (``signoff sim signoff/ebedge.toml function --corner tt``, with one other simulation
+beside it). The same deck cut at 1.1 us, which holds the ramp with the clock stopped and the
+release of reset, took about 7 minutes with 18,600 time points, so the ramp costs more than a
+microsecond of clocked operation. Near a supply of 0.9 V nbulk and pbulk move by several
+millivolts within a nanosecond, which keeps the step near 54 ps. The cut deck under gear was
+slower still (more than 8 minutes), so the method does not help there.
+
 Simulator settings
 ------------------
 
