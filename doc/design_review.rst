@@ -27,8 +27,9 @@ First review
      - high
      - A return device sized for 1.3 to 2 times the comparator's idle current pulls it back out
        of the bulk node, so the sink carries well leakage only.
-     - path_delay row at every corner, with ``bulk_offset_n_mv``, ``bulk_offset_p_mv`` and the
-       sinks' idle currents printed before the clock starts
+     - path_delay row at every corner, judged at code 16 and at code 31, with
+       ``bulk_offset_n_mv``, ``bulk_offset_p_mv``, their code-31 twins and the sinks' idle
+       currents printed before the clock starts
      - idle offsets within 40 mV at every corner (at most 24 mV on nbulk, 26 mV on pbulk), sink idle currents at most 92 pA (N) and 4.5 nA (P), both at ff_hot; path_delay met at every corner (at most 1.18 %, ss_cold)
    * - R2
      - The decision node was slewed by the DAC current, giving 4 to 8 ns to the latch at
@@ -149,10 +150,12 @@ Second review
      - Striking one node at one clock level can pass the detection ratio while a weaker node
        flips unflagged.
      - medium
-     - None yet. The sensitivity bench strikes both slave-latch nodes of bit 3 with the clock
-       low (NMOS drain on the high node, PMOS drain on the low one). The master latch at clock
-       high and strikes just after a clock edge are not yet run.
-     - sensitivity bench, partly
+     - The sensitivity bench strikes bit 3's slave-latch nodes with the clock low, its
+       master-latch nodes with the clock high and the output of its xor2_1 next-state gate, each
+       with the NMOS drain on a high node and the PMOS drain on a low one. A latch node counts
+       as upset when it ends flipped, the gate output when it crosses VDD/2. Strikes just after
+       a clock edge are not yet run.
+     - sensitivity bench, ten cases, each side's ratio the worst of its five
      - open, listed
    * - S5
      - A sensor whose mismatch makes code 0 quiet passes calibration with its offset still in

@@ -86,7 +86,9 @@ when the run ended, and that bound is the row's figure.
 
 The calibration bench gives codes 10, 9, 17, 13 and 17 (N) and 9, 8, 16, 10 and 5 (P) at tt,
 ss_hot, ss_cold, ff_cold and ff_hot. The path_delay bench prints the idle figures before the clock
-starts, at mid-code. The idle bulk offsets are 19 mV on nbulk and 23 mV on pbulk at tt, and at
+starts. That run measured them at mid-code only: the bench now runs at code 16 and again at code
+31, prints both sets (the code-31 ones named `bulk_offset_n_code31_mv` and so on) and judges the
+worse path-delay change of the two. The idle bulk offsets are 19 mV on nbulk and 23 mV on pbulk at tt, and at
 most 24 mV and 26 mV over the five corners. The diode sinks then carry 0.2 pA (N) and 2.3 pA (P)
 at tt, and at most 92 pA and 4.5 nA at ff_hot.
 
@@ -106,8 +108,10 @@ numpy, scipy and pytest runs the measurements.
 
 The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
 (false_flags bench at tt, sample 1: 206 s of ngspice analysis time for 2.45 us, reset, calibration
-and 100 cycles, in the sign-off run, which keeps eight simulations going). A run of `.ci/run` on a clean clone of this
-revision, on 8 cores, took 28 minutes of wall time, 1,654 s of it in the spec check.
+and 100 cycles, in the sign-off run, which keeps eight simulations going). A run of `.ci/run` on
+a clean clone of this revision, on 8 cores, took 28 minutes of wall time, 1,654 s of it in the
+spec check. The design note CPU time profiles that run and compares
+simulator settings against the figures they must not move.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
