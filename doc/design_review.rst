@@ -175,3 +175,99 @@ Second review
      - logic bench cases with a strike in each trial, in the code-0 trial and in every trial
      - logic bench passes its checks that the code is never lowered and busy falls on time; the
        cases that expect the exact code or fail after a strike are known misses, listed
+
+Review of the first landing
+---------------------------
+
+The first landing's own sign-off run and review runs of its decks gave the failing cases V1 to
+V8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - Detection by amplitude alone has no window left. Switching moves nbulk by up to +17 mV
+       and pbulk by up to -24 mV in spikes of 50 to 175 ps, against +46 mV and -38 mV held for
+       nanoseconds by the latency strike, and the P-sensor's decision node moves by only 43 mV
+       on that strike.
+     - high
+     - None adopted. A second N-sensor (a comparator bias that tracks over the corners, a trip
+       device against a current source) and a third P-sensor (the common-gate current folded
+       into an NMOS decision stage) were built and measured, and neither detects better than
+       the first cut. Their figures and causes are in the design notes Attempts at
+       detect_ratio_n and Attempts at latency_p.
+     - detect_ratio_n and detect_ratio_p over ten struck cases, latency_n and latency_p, at
+       every corner
+     - STATUS_V1
+   * - V2
+     - The P-sensor netlist was written by a script.
+     - medium
+     - The P-sensor is one hand-written subcircuit with the reason for each size beside its
+       device, and the script is removed.
+     - the repository holds no netlist writer
+     - closed
+   * - V3
+     - The search did not see what monitoring sees: a stale P flag judged a trial flagged, a
+       restart pushed the end of calibration past every bench's window, and the trials cleared
+       just after a clock edge while the row benches cleared mid-cycle.
+     - high
+     - No repeat and no restart: six 21-cycle trial slots, each code applied with CLR low and
+       CLR raised on the falling edge 2.5 cycles later, where the count bench also clears.
+       busy falls exactly 133 cycles after rst_n rises and 136 after recal rises, and every
+       bench that calibrates fails with a message when busy has not fallen. The restart's
+       waveform is in the failure note on calibration restarts.
+     - logic bench, cal_code_quiet, cal_code_below and false_flags at every corner
+     - STATUS_V3
+   * - V4
+     - Start-up was not shown, and a sensor still settling at trial 0's clear would raise every
+       code after it unseen.
+     - medium
+     - The function bench starts from a supply ramped from 0 V in 1 us with both bias currents
+       following it, prints each bulk node's settling time beside trial 0's clear, and requires
+       the first calibration's codes to equal the recalibration's. The N-sensor's bias nodes
+       settle up to about 0.4 us after the ramp (ss_cold, development deck of the sensor pair
+       alone), so rst_n must be held low for 600 ns after the supply is up. The logic does not
+       wait, because a wait would lengthen every calibration after reset by about 60 cycles,
+       and every bench's window with it.
+     - function bench at every corner, reset released 630 ns after the ramp
+     - STATUS_V4
+   * - V5
+     - path_delay was run at mid-code only, while the idle offset can grow with the code.
+     - medium
+     - path_delay runs at code 16 and code 31 in one deck, prints both codes' bulk offsets and
+       sink currents, and its figure is the worse of the two delay changes.
+     - path_delay at every corner
+     - STATUS_V5
+   * - V6
+     - The function bench's P strikes were sized to the P-sensor's fault (650 uA, tf 60 ps).
+     - low
+     - None yet. The P strikes keep that size until the P-sensor detects the N strike's
+       500 uA, tf 30 ps (V1 open).
+     - function bench
+     - open
+   * - V7
+     - Only bit 3's slave-latch nodes were struck, with the clock low.
+     - high
+     - The sensitivity bench strikes the slave-latch nodes with the clock low, the master-latch
+       nodes (a_466_413, a_634_159) with the clock high and the xor2_1 output d3, each from the
+       NMOS and the PMOS drain. A latch node counts as upset when it ends flipped, as the row
+       says, and d3 when it crosses VDD/2. Each side's ratio is its worst case. Note that
+       a_466_413 crosses VDD/2 from 450 to 500 uA at tt and restores, and flips only from
+       797 uA.
+     - detect_ratio_n and detect_ratio_p at every corner
+     - STATUS_V7
+   * - V8
+     - CI took 34 minutes against an aim of 30, with more benches to come.
+     - medium
+     - One whole-circuit run was profiled with ngspice's own accounting and two simulator
+       settings were compared, with the figures in the design note CPU time. Strike searches
+       start from an octave grid, and each strike current is simulated once.
+     - README, CI wall time of the landing run
+     - STATUS_V8

@@ -51,6 +51,12 @@ one. Calibration therefore always takes the same time: `busy` falls exactly 133 
 `rst_n` rises and 136 cycles after `recal` rises (1.33 us and 1.36 us at 100 MHz), and the benches
 take their windows from these counts.
 
+At power-up `rst_n` must stay low for at least 600 ns after the supply reaches its final value.
+The sensors' bias nodes take up to about 0.4 us to settle after a 1 us ramp from 0 V (ss_cold),
+and a calibration started earlier would judge trial 0 on a bulk node that is still settling.
+The function bench releases reset 630 ns after its ramp and checks that the first calibration
+gives the same codes as a recalibration later in the run.
+
 In monitoring, a flag that reaches the logic through its synchroniser raises the sensor's alert,
 which stays high through any `recal` until `host_clear`. A strike during calibration can only
 raise the chosen code. Nothing reports it, so the host should pulse `recal` periodically to bound
