@@ -1,14 +1,24 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all run check test logic signoff dac-sweep clean
+.PHONY: all run check test logic signoff dac-sweep layout layout-plot clean
 
-all: build/ebedge_cal.vvp
+all: build/ebedge_cal.vvp layout
 
 build/ebedge_cal.vvp: rtl/ebedge_cal_cosim.sv rtl/ebedge_cal.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+layout: build/layout/ebedge_nsensor.gds
+
+build/layout/ebedge_nsensor.gds: layout/ebedge_nsensor.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ebedge_nsensor.tcl
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ebedge_nsensor.gds doc/nsensor_layout.png 500
 
 run: all
 	$(SIGNOFF) sim signoff/ebedge.toml function --corner tt --out build/run

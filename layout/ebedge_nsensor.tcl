@@ -178,10 +178,14 @@ for {set i 0} {$i < $fill} {incr i} {
 }
 set rows [list \
     [list n [list dcap vct vcb ma]] \
-    [list n $core] \
-    [list n [concat cas $switches sink mb $clamp]] \
-    [list n [concat $delay_n rn1 rn2 fn1 fn2 hn1 hn2 bn1 bn2 m2]] \
-    [list p [concat pc i2p $delay_p rp1 rp2 fp1 fp2 hp1 hp2 bp1 bp2]]]
+    [list n [concat sink $core]] \
+    [list n [concat $switches mb]] \
+    [list n [concat bn2 bn1 fn1 fn2 hn1 hn2 rn1 rn2 $delay_n]] \
+    [list n [concat cas $clamp m2]] \
+    [list p [concat pc i2p bp2 bp1 fp1 fp2 hp1 hp2 rp1 rp2 $delay_p]]]
+
+# nets that take the spines nearest the rows, decision node first
+set critical {x y s BULK f h fb rst_b}
 set split [expr {[llength $mirror_rows] / 2}]
 foreach row [lrange $mirror_rows 0 [expr {$split - 1}]] {
     lappend rows [list p [concat mdl$row_index $row mdr$row_index]]
@@ -215,12 +219,17 @@ set ports {BULK IBIAS D0 D1 D2 D3 D4 CLR FLAG VDD VSS}
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
-proc via1 {x y} {
+# wires are minimum width and widen to pads at their vias
+proc via1 {x y {track 1}} {
     set h [expr {$::via / 2}]
     rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    if {$track} {
+        rect m1 [expr {$x - $h - 0.03}] [expr {$y - $h}] [expr {$x + $h + 0.03}] [expr {$y + $h}]
+    }
+    rect m2 [expr {$x - $h}] [expr {$y - $h - 0.03}] [expr {$x + $h}] [expr {$y + $h + 0.03}]
 }
 
 # generator geometry: strips at l/2 + 0.145, gate pads above and below the channel
@@ -318,54 +327,101 @@ foreach row $rows {
 }
 set x_middle [expr {$x_right / 2}]
 
-# row placement in y: bottom tracks, devices, top tracks
-set y 0
-set tracks {}
-set well_edge {}
-set last_kind n
-set row_y {}
+# row placement in y; the channel under row k holds the top tracks of row k - 1, the nets
+# that both rows share, then the bottom tracks of row k
+set row_nets {}
+set row_stubs {}
 foreach row $row_data {
     lassign $row kind items half reach
-    if {$kind ne $last_kind} {
-        set well_edge [expr {$y - 0.1}]
-        set last_kind $kind
-    }
     set below {}
     set above {}
-    set all {}
+    set below_x {}
+    set above_x {}
     foreach item $items {
         lassign $item name cx
         foreach terminal [terminals $name $cx 0] {
             lassign $terminal net tx ty side
-            lappend all $terminal
             if {$side eq "down"} {
                 if {$net ni $below} { lappend below $net }
+                dict lappend below_x $net $tx
             } else {
                 if {$net ni $above} { lappend above $net }
+                dict lappend above_x $net $tx
             }
         }
     }
-    set bottom_y {}
-    foreach net $below {
-        dict set bottom_y $net [expr {$y + 0.13}]
-        set y [expr {$y + $track_pitch}]
-    }
-    set cy [expr {$y - 0.2 + 0.3 + max($half, $reach)}]
-    set y [expr {$cy + max($half, $reach) + 0.3}]
-    set top_y {}
-    foreach net $above {
-        dict set top_y $net [expr {$y + 0.13}]
-        set y [expr {$y + $track_pitch}]
-    }
-    lappend row_y [list $cy $bottom_y $top_y]
+    set below [concat [lmap net $below {expr {$net in $::critical ? [continue] : $net}}] \
+        [lmap net $below {expr {$net in $::critical ? $net : [continue]}}]]
+    set above [concat [lmap net $above {expr {$net in $::critical ? $net : [continue]}}] \
+        [lmap net $above {expr {$net in $::critical ? [continue] : $net}}]]
+    lappend row_nets [list $below $above]
+    lappend row_stubs [list $below_x $above_x]
 }
-set y_top $y
+set y 0
+set channels {}
+set row_y {}
+set count [llength $row_data]
+for {set k 0} {$k <= $count} {incr k} {
+    set lower [expr {$k > 0 ? [lindex $row_nets $k-1 1] : {}}]
+    set upper [expr {$k < $count ? [lindex $row_nets $k 0] : {}}]
+    set shared {}
+    set from_below {}
+    set from_above {}
+    foreach net $lower {
+        if {$net ni $upper} { continue }
+        set rising [concat $from_below [dict get [lindex $row_stubs $k-1 1] $net]]
+        set falling [concat $from_above [dict get [lindex $row_stubs $k 0] $net]]
+        set clear 1
+        foreach a $rising {
+            foreach b $falling {
+                if {abs($a - $b) < 0.42} { set clear 0 }
+            }
+        }
+        if {$clear} {
+            lappend shared $net
+            set from_below $rising
+            set from_above $falling
+        }
+    }
+    set start $y
+    set from_lower {}
+    set from_upper {}
+    foreach net $lower {
+        if {$net ni $shared} {
+            dict set from_lower $net [expr {$y + 0.13}]
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    foreach net $shared {
+        dict set from_lower $net [expr {$y + 0.13}]
+        dict set from_upper $net [expr {$y + 0.13}]
+        set y [expr {$y + $track_pitch}]
+    }
+    foreach net $upper {
+        if {$net ni $shared} {
+            dict set from_upper $net [expr {$y + 0.13}]
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    lappend channels [list $from_lower $from_upper]
+    if {$k > 0 && $k < $count && [lindex $row_data $k-1 0] ne [lindex $row_data $k 0]} {
+        set well_edge [grid [expr {($start + $y - 0.2) / 2}]]
+    }
+    if {$k < $count} {
+        lassign [lindex $row_data $k] kind items half reach
+        set cy [expr {$y - 0.2 + 0.3 + max($half, $reach)}]
+        set y [expr {$cy + max($half, $reach) + 0.3}]
+        lappend row_y $cy
+    }
+}
+set y_top [expr {$y - 0.2}]
 
 # devices, taps and stubs
 set wire {}
-foreach row $row_data placement $row_y {
+foreach row $row_data cy $row_y below [lrange $channels 0 end-1] above [lrange $channels 1 end] {
     lassign $row kind items half reach
-    lassign $placement cy bottom_y top_y
+    set bottom_y [lindex $below 1]
+    set top_y [lindex $above 0]
     foreach item $items {
         lassign $item name cx
         if {[string match tap* $name]} {
@@ -401,9 +457,9 @@ foreach row $row_data placement $row_y {
             if {![string match tap* $name] && abs(abs($ty - $cy) - [lindex [geometry $name] 2]) > 0.001} {
                 rect m1 [expr {$tx - 0.13}] [expr {$ty - 0.16}] [expr {$tx + 0.13}] [expr {$ty + 0.24}]
             }
-            via1 $tx $ty
+            via1 $tx $ty 0
             via1 $tx $yt
-            rect m2 [expr {$tx - 0.13}] [expr {min($ty, $yt) - 0.16}] [expr {$tx + 0.13}] [expr {max($ty, $yt) + 0.16}]
+            rect m2 [expr {$tx - 0.07}] [expr {min($ty, $yt)}] [expr {$tx + 0.07}] [expr {max($ty, $yt)}]
             dict lappend wire $net [list $yt $tx]
         }
     }
@@ -413,7 +469,9 @@ foreach row $row_data placement $row_y {
 set spine_left 0
 set spine_right 0
 set spines [dict create]
-foreach net [lsort [dict keys $wire]] {
+set order $critical
+foreach net [lsort [dict keys $wire]] { if {$net ni $order} { lappend order $net } }
+foreach net $order {
     set levels [lsort -unique -real [lmap point [dict get $wire $net] {lindex $point 0}]]
     if {[llength $levels] < 2 && $net ni $ports} { continue }
     set sum 0
@@ -440,16 +498,20 @@ foreach net [dict keys $wire] {
             set xs [concat $xs [dict get $spines $net]]
             via1 [dict get $spines $net] $yt
         }
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        rect m1 [expr {$x1 - 0.16}] [expr {$yt - 0.13}] [expr {$x2 + 0.16}] [expr {$yt + 0.13}]
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.5} { rect m1 $a [expr {$yt - 0.13}] $b [expr {$yt + 0.13}] }
+        }
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        rect m1 [expr {$x1 - 0.16}] [expr {$yt - 0.07}] [expr {$x2 + 0.16}] [expr {$yt + 0.07}]
     }
     if {[dict exists $spines $net]} {
         set ys [dict keys $levels]
         set sx [dict get $spines $net]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
-        rect m2 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+        rect m2 [expr {$sx - 0.07}] $y1 [expr {$sx + 0.07}] $y2
         if {$net in $ports} {
             box [grid [expr {$sx - 0.13}]]um [grid [expr {$y2 - 0.3}]]um [grid [expr {$sx + 0.13}]]um [grid $y2]um
             label $net c m2
@@ -504,9 +566,9 @@ via1 [dict get $spines VDD] [expr {$ty2 - 0.25}]
 rect m2 [expr {[dict get $spines VDD] - 0.13}] [expr {$y_top}] [expr {[dict get $spines VDD] + 0.13}] [expr {$ty2 - 0.09}]
 
 select top cell
-save ebedge_nsensor
 gds write ebedge_nsensor.gds
 
+# a layout with errors must stop the build
 drc on
 drc style drc(full)
 drc check
@@ -517,5 +579,7 @@ if {$count > 0} {
     foreach {why boxes} [drc listall why] {
         puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]"
     }
+    file delete ebedge_nsensor.gds
+    exit 1
 }
 quit -noprompt

@@ -91,10 +91,35 @@ most 24 mV and 26 mV over the five corners. The diode sinks then carry 0.2 pA (N
 at tt, and at most 92 pA and 4.5 nA at ff_hot.
 
 
+## Layout
+
+The N-sensor is drawn by `layout/ebedge_nsensor.tcl`, which places the kit's Magic device
+generators one device to a subcell and wires them on fixed tracks. Devices sit in rows, NMOS in
+their own p-well and PMOS above them in n-well, all inside a deep n-well with an n-well ring tied
+to VDD, so the sensor's VSS never touches the substrate. Every row has substrate taps at its ends
+and at most 13 um apart. The 31 DAC units share a 4 by 8 array with one dummy, point-symmetric
+about its centre, with the four bias diode units in the centre column and dummy units at both ends
+of every row. The replica, comparator and return lines are interleaved in one row between two
+dummies. Each row's nets run on metal1 tracks in the channels above and below it, reached by
+metal2 stubs, and nets that span rows are joined by metal2 spines beside the rows. Dummies have
+every terminal on one net, so LVS drops them. `doc/nsensor_layout.png` is drawn from the GDS by
+`layout/plot.py` (`make layout-plot`).
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC errors, KLayout deck and Magic full rules | 0 | `signoff run signoff/nsensor.toml` |
+| LVS | match | same |
+| Area | 7,777 um2 | same |
+| Wiring on x, BULK, f | 11.5, 20.3, 14.7 fF | `signoff extract signoff/nsensor.toml ebedge_nsensor` |
+
+The block_latency bench (code 16) gives no flag at any corner on the extracted layout, as listed
+in `signoff/pending`.
+
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, required), ngspice 45
-with XSPICE d_cosim, Icarus Verilog, Yosys, and the SKY130 PDK under `$PDK_ROOT`. Python 3 with
+with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout, and the SKY130 PDK under
+`$PDK_ROOT`. Python 3 with
 numpy, scipy and pytest runs the measurements.
 
 | Command | What it does |
@@ -103,6 +128,8 @@ numpy, scipy and pytest runs the measurements.
 | `make check` | the test command: builds, runs pytest, then `signoff run` on each configuration in `signoff/` |
 | `make logic` | the logic's Icarus testbench and reset test |
 | `make dac-sweep` | all 32 DAC codes of both sensors at tt, with the worst DNL in LSB |
+| `make layout` | draws the N-sensor into `build/layout/ebedge_nsensor.gds` and fails on a Magic DRC error |
+| `make layout-plot` | redraws `doc/nsensor_layout.png` from that GDS |
 
 The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
 (false_flags bench at tt, sample 1: 206 s of ngspice analysis time for 2.45 us, reset, calibration
@@ -122,5 +149,6 @@ every failing item is on the list of open items, `signoff/pending`, which CI pri
 | `benches/` | ngspice decks: register, logic interface, one deck a bench |
 | `ebedge/` | measurement code (Python) that the benches run |
 | `tests/` | pytest tests of the measurement code, the logic's testbenches in `tests/logic/` |
-| `signoff/` | sign-off configuration, the specification's limits and the open items |
+| `layout/` | the N-sensor's Magic script and the plot script of its picture |
+| `signoff/` | sign-off configurations (whole circuit, drawn N-sensor), the specification's limits and the open items |
 | `doc/` | design review, design notes and failures met on the way |
