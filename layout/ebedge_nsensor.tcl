@@ -263,7 +263,6 @@ proc terminals {name cx cy} {
 
 # row placement in x
 set taps [dict create]
-set placed {}
 set row_data {}
 set x_right 0
 set tap_count 0
