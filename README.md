@@ -100,20 +100,41 @@ to VDD, so the sensor's VSS never touches the substrate. Every row has substrate
 and at most 13 um apart. The 31 DAC units share a 4 by 8 array with one dummy, point-symmetric
 about its centre, with the four bias diode units in the centre column and dummy units at both ends
 of every row. The replica, comparator and return lines are interleaved in one row between two
-dummies. Each row's nets run on metal1 tracks in the channels above and below it, reached by
-metal2 stubs, and nets that span rows are joined by metal2 spines beside the rows. Dummies have
-every terminal on one net, so LVS drops them. `doc/nsensor_layout.png` is drawn from the GDS by
-`layout/plot.py` (`make layout-plot`).
+dummies. Dummies have every terminal on one net, so LVS drops them.
+
+The decision path and the latch are drawn in two facing rows. The cascode, clamp, trip device,
+latch, flag driver and clear-pulse former NMOS share the comparator's row, and each PMOS sits in
+the row above its NMOS partner. Strips of the lower row are contacted from the top and those of
+the upper row from the bottom, so every net of the decision path (x, y, s, f, h, fb and rst_b)
+lies on one metal1 track in the channel between the two rows and needs no spine. The gates of
+each NMOS and PMOS pair are joined in poly across that channel, with a poly contact on the gate
+net's track. In that channel nets of disjoint extent share a track, and the tracks beside s and
+BULK are left empty. The decision node and BULK rise to the first track in metal1, from devices
+drawn without a top gate contact (the sink keeps its top contact, tied to its drain). Strips of
+1 um and more carry metal1 only at the end where their stub leaves.
+
+Bias and supply nets run on metal1 tracks in the other channels, reached by metal2 stubs, and
+nets that span rows are joined by metal2 spines beside the rows. A port that lies on one track is
+labelled on that metal1 track (BULK, D0 to D4, CLR and FLAG), and IBIAS, VDD and VSS on their
+spines. `doc/nsensor_layout.png` is drawn from the GDS by `layout/plot.py` (`make layout-plot`).
 
 | Figure | Value | Run |
 |---|---|---|
 | DRC errors, KLayout deck and Magic full rules | 0 | `signoff run signoff/nsensor.toml` |
 | LVS | match | same |
-| Area | 7,777 um2 | same |
-| Wiring on x, BULK, f | 11.5, 20.3, 14.7 fF | `signoff extract signoff/nsensor.toml ebedge_nsensor` |
+| Area | 6,287 um2 | same |
+| Wiring on x, s, f, BULK | 4.34, 6.36, 4.59, 9.74 fF | `signoff extract signoff/nsensor.toml ebedge_nsensor` |
 
-The block_latency bench (code 16) gives no flag at any corner on the extracted layout, as listed
-in `signoff/pending`.
+The wiring alone takes most of the decision node's budget of 5 fF, devices included, so the
+node is over its budget. On the extracted layout the block_latency bench (code 16) gives no flag
+at tt or ss_cold and 1.14 ns at ff_hot, as listed in `signoff/pending`.
+
+`signoff/ebedge.toml` still simulates the schematic N-sensor. With the extracted N-sensor in its
+place, the whole-circuit latency bench at tt calibrates to code 9 and gives latency_n 1.69 ns,
+against code 10 and 0.91 ns on the schematic (`signoff sim CONFIG latency --corner tt` on a
+development copy of `signoff/ebedge.toml` that takes the layout, and on `signoff/ebedge.toml`).
+The failure note Wiring load of the first drawn N-sensor gives the function and calibration
+figures of the same runs.
 
 ## Using it
 
