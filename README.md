@@ -137,12 +137,12 @@ The wiring alone takes most of the decision node's budget of 5 fF, devices inclu
 node is over its budget. On the extracted layout the block_latency bench (code 16) gives no flag
 at tt or ss_cold and 1.14 ns at ff_hot, as listed in `signoff/pending`.
 
-`signoff/ebedge.toml` still simulates the schematic N-sensor. With the extracted N-sensor in its
-place, the whole-circuit latency bench at tt calibrates to code 9 and gives latency_n 1.69 ns,
-against code 10 and 0.91 ns on the schematic (`signoff sim CONFIG latency --corner tt` on a
-development copy of `signoff/ebedge.toml` that takes the layout, and on `signoff/ebedge.toml`).
+`signoff/ebedge.toml` simulates the N-sensor from this layout in every whole-circuit row, and the
+P-sensor from its netlist. The body-tie straps and line loads of `cells/ebedge_pair.sp` stay,
+because they model wiring outside both sensors. With the extracted N-sensor the latency bench at
+tt calibrates to code 9 and gives latency_n 1.69 ns, against code 10 and 0.91 ns on the schematic.
 The failure note Wiring load of the first drawn N-sensor gives the function and calibration
-figures of the same runs.
+figures of the same development runs.
 
 ## Using it
 
