@@ -8,7 +8,10 @@ ebedge function
 .include dut.sp
 
 * supply ramp, clock held low until it ends
-vdd vdd 0 pwl(0 0 1u {vdd})
+* The ramp reaches the circuit through the supply's 1 ohm source resistance. Driven directly, the
+* ramp stopped ngspice at ss_hot (time step too small on the source's branch at 0.41 us).
+vdd vdd_src 0 pwl(0 0 1u {vdd})
+rsupply vdd_src vdd 1
 vclk clk_src 0 pulse(0 {vdd} 1.005u 60p 60p 4.94n 10n)
 
 * Each bias current scales with the supply and leaves its generator through that generator's

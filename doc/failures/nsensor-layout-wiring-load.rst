@@ -62,9 +62,10 @@ lines are spread along the interleaved row.
 
 The latency, function and calibration benches of the whole circuit were run
 one at a time with ``signoff sim CONFIG BENCH --corner tt``, once with CONFIG
-a development copy of ``signoff/ebedge.toml`` whose N-sensor entry takes this
-layout with ``parasitics = "c"``, and once with ``signoff/ebedge.toml``
-itself, which simulates the schematic N-sensor.
+a configuration whose N-sensor entry takes this layout with
+``parasitics = "c"`` (as ``signoff/ebedge.toml`` now does), and once with
+the schematic N-sensor. The function bench of those runs started from the
+operating point, before it gained its supply ramp.
 
 =====================================  =========  =========
 Figure at tt                           Schematic  Extracted
