@@ -64,25 +64,27 @@ how long a raised threshold stays.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ebedge.toml` of this revision, made in a
-fresh clone before it landed. Every figure is a schematic figure: the sensors are simulated from
-their SPICE netlists and the sky130_fd_sc_hd cells from their extracted layouts (with junction
-areas and wire capacitance). No sensor layout exists yet. A range gives the least and greatest
-of the five mismatch samples. "no flag in T" means that the flag had not risen T after the strike
-when the run ended, and that bound is the row's figure.
+The figures below come from one `signoff run signoff/ebedge.toml` of revision 33a2061, made in a
+fresh clone. The N-sensor is simulated from its extracted layout, the P-sensor from its SPICE
+netlist, and the sky130_fd_sc_hd cells from their extracted layouts. That run ended SIGNOFF FAIL:
+path_delay gave no value, because its probe of the N sink did not exist in the extracted netlist
+(fixed since, met at tt at 0.62 %), the ss_hot function run stopped during the supply ramp
+(a supply resistance added since), and the planted latency fault could not be judged while
+latency_n is open. A range gives the least and greatest of the five mismatch samples. "no flag"
+means that the flag had not risen when the run ended, and the bench window is the row's figure.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | | | | |
-| function_corners | at least 1 | 1 | 1 | 0 | 1 | 1 |
-| detect_ratio_n | at most 0.8 | 0.59 | 0.92 | 5.16 | 0.48 | 0.50 |
-| detect_ratio_p | at most 0.8 | 3.14 | 4.26 | 4.23 | 0.89 | 2.58 |
+| function_corners | at least 1 | 1 | no value | 1 | 1 | 1 |
+| detect_ratio_n | at most 0.8 | 0.77 | 1.76 | 6.48 | 0.59 | 0.67 |
+| detect_ratio_p | at most 0.8 | 3.32 | 4.41 | 1.81 | 0.96 | 2.71 |
 | false_flags (5 samples) | at most 0 | 0 | 0 | 0 to 1 | 0 | 0 |
-| latency_n | at most 1.5 ns | 0.91 | 1.96 | no flag in 119.8 | 0.55 | 0.84 |
-| latency_p | at most 1.5 ns | no flag in 39.8 | no flag in 39.8 | no flag in 39.8 | no flag in 39.8 | no flag in 39.8 |
-| path_delay | at most 3 % | 0.61 | 0.83 | 1.18 | 0.43 | 0.33 |
+| latency_n | at most 1.5 ns | 1.58 | no flag | no flag | 0.90 | 1.21 |
+| latency_p | at most 1.5 ns | no flag | no flag | no flag | no flag | no flag |
+| path_delay | at most 3 % | no value | no value | no value | no value | no value |
 | cal_code_quiet | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| cal_code_below | at least 1 | 1 | 0 | 0 | 0 | 0 |
+| cal_code_below | at least 1 | 1 | 0 | 0 | 0 | 1 |
 | supply_current | at most 50 uA | 31.1 | | | | |
 | model_agreement | at most 10 % | no model yet | | | | |
 | bulk_200k (stretch) | at least 1 | 0 | 0 | 0 | 0 | 0 |
@@ -90,13 +92,12 @@ when the run ended, and that bound is the row's figure.
 | logic_reset | at most 0 | 0 | | | | |
 | flow_setup, flow_hold, flow_route | | no flow yet | | | | |
 
-The calibration bench gives codes 10, 9, 17, 13 and 17 (N) and 9, 8, 16, 10 and 5 (P) at tt,
-ss_hot, ss_cold, ff_cold and ff_hot. The path_delay bench prints the idle figures before the clock
-starts. That run measured them at mid-code only: the bench now runs at code 16 and again at code
-31, prints both sets (the code-31 ones named `bulk_offset_n_code31_mv` and so on) and judges the
-worse path-delay change of the two. The idle bulk offsets are 19 mV on nbulk and 23 mV on pbulk at tt, and at
-most 24 mV and 26 mV over the five corners. The diode sinks then carry 0.2 pA (N) and 2.3 pA (P)
-at tt, and at most 92 pA and 4.5 nA at ff_hot.
+The calibration codes of development runs with the extracted N-sensor are 9, 9, 18, 11 and 16
+(N) and 9, 8, 16, 10 and 5 (P) at tt, ss_hot, ss_cold, ff_cold and ff_hot. The path_delay bench
+runs at code 16 and again at code 31 and judges the worse delay change. At tt it gives idle bulk
+offsets of 19 mV (nbulk) and 23 mV (pbulk) at both codes and 0.62 % of delay change (`signoff sim`
+at tt on revision 077d7a3). The earlier all-schematic run gave offsets of at most 24 mV and
+26 mV over the five corners.
 
 
 ## Layout
