@@ -237,7 +237,11 @@ V8.
        wait, because a wait would lengthen every calibration after reset by about 60 cycles,
        and every bench's window with it.
      - function bench at every corner, reset released 630 ns after the ramp
-     - met at tt, ss_cold, ff_cold and ff_hot with equal first and last codes (development runs of this bench); in the clean-clone sign-off run of 33a2061, N-sensor from its layout, ss_hot stopped on a time step too small during the ramp, and the 1 ohm supply resistance added since is checked at ss_hot over the first 0.7 us only
+     - function bench met at tt, ff_cold and ff_hot, missed at ss_cold where the N strike raised no
+       alert at code 16, with equal first and last codes at all four (clean-clone sign-off run of
+       33a2061, N-sensor from its layout); ss_hot stopped there on a time step too small during the
+       ramp, and with the 1 ohm supply resistance added since it is met (signoff sim function at
+       ss_hot on 8eb2a2b)
    * - V5
      - path_delay was run at mid-code only, while the idle offset can grow with the code.
      - medium

@@ -76,7 +76,7 @@ means that the flag had not risen when the run ended, and the bench window is th
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | | | | |
-| function_corners | at least 1 | 1 | no value | 1 | 1 | 1 |
+| function_corners | at least 1 | 1 | no value | 0 | 1 | 1 |
 | detect_ratio_n | at most 0.8 | 0.77 | 1.76 | 6.48 | 0.59 | 0.67 |
 | detect_ratio_p | at most 0.8 | 3.32 | 4.41 | 1.81 | 0.96 | 2.71 |
 | false_flags (5 samples) | at most 0 | 0 | 0 | 0 to 1 | 0 | 0 |
