@@ -1,4 +1,4 @@
-* one strike on a held register, static clock
+* one strike on a held register, static clock or one rising edge just before the strike
 * With the clock low bit 3's slave latch holds (a_1059_315, a_891_413) and its master follows d3.
 * With the clock high the master latch holds (a_466_413, a_634_159) and the slave follows it.
 * An NMOS-drain source pulls its node towards nbulk, a PMOS-drain source pulls it up from pbulk.
@@ -7,13 +7,14 @@
 .include ../cells/ebedge_pair.sp
 .param i0n_a1059=0 i0n_a891=0 i0n_a466=0 i0n_a634=0 i0n_d3=0
 .param i0p_a1059=0 i0p_a891=0 i0p_a466=0 i0p_a634=0 i0p_d3=0
-.param q3=0 clock=0 tf=15p tclear=0.2n tstrike=10n tend=16n
+.param q3=0 clock=0 edge=0 lead=0.1n tf=15p tclear=0.2n tstrike=10n tend=16n
 .param bn0=0 bn1=0 bn2=0 bn3=0 bn4=0 bp0=0 bp1=0 bp2=0 bp3=0 bp4=0
 
 vdd vdd 0 {vdd}
 ibn ibias_n 0 1u
 ibp vdd ibias_p 1u
-vclk clk 0 {clock*vdd}
+* with edge=1 the clock rises lead before the strike
+vclk clk 0 pwl(0 {clock*vdd} {tstrike-lead} {clock*vdd} {tstrike-lead+60p} {max(clock, edge)*vdd})
 
 * count 0 or 8 on every latch; bit 0's master follows its d0 = 1 while the clock is low
 xreg clk q0 q1 q2 q3 vdd 0 nbulk pbulk nbulk pbulk ebedge_register

@@ -153,10 +153,13 @@ Second review
      - The sensitivity bench strikes bit 3's slave-latch nodes with the clock low, its
        master-latch nodes with the clock high and the output of its xor2_1 next-state gate, each
        with the NMOS drain on a high node and the PMOS drain on a low one. A latch node counts
-       as upset when it ends flipped, the gate output when it crosses VDD/2. Strikes just after
-       a clock edge are not yet run.
-     - sensitivity bench, ten cases, each side's ratio the worst of its five
-     - open, listed
+       as upset when it ends flipped, the gate output when it crosses VDD/2. Two more cases
+       start with the clock low and strike the master node a_466_413 100 ps after the clock
+       starts to rise, while bit 0 switches and the master latch has just closed.
+     - sensitivity bench, twelve cases, each side's ratio the worst of its six
+     - edge cases run: at tt the N edge case is detected from 214 uA and flips from 1088 uA (0.20),
+       the P edge case 1650 and 1775 uA (0.93), neither the worst of its side
+       (signoff sim sensitivity at tt, N-sensor from its layout, P-sensor schematic)
    * - S5
      - A sensor whose mismatch makes code 0 quiet passes calibration with its offset still in
        the threshold.
@@ -203,7 +206,7 @@ V8.
        into an NMOS decision stage) were built and measured, and neither detects better than
        the first cut. Their figures and causes are in the design notes Attempts at
        detect_ratio_n and Attempts at latency_p.
-     - detect_ratio_n and detect_ratio_p over ten struck cases, latency_n and latency_p, at
+     - detect_ratio_n and detect_ratio_p over twelve struck cases, latency_n and latency_p, at
        every corner
      - open: detect_ratio_n 0.77, 1.76, 6.48, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.81, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.58, no flag, no flag, 0.90, 1.21 ns; latency_p no flag at every corner (clean-clone sign-off run of 33a2061, N-sensor from its layout)
    * - V2

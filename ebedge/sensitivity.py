@@ -19,11 +19,18 @@ class Case(NamedTuple):
     clock: int
     q3: int
     latch: bool
+    edge: int = 0
+
+    @property
+    def name(self):
+        return f"{self.node}_edge" if self.edge else self.node
 
 
 # An NMOS-drain strike needs its node high and a PMOS-drain strike needs it low. Slave nodes are
 # struck with the clock low, master nodes with the clock high, d3 (q3 xor c2, c2 low) with the
-# clock low, where the master follows it.
+# clock low, where the master follows it. The edge cases start with the clock low and strike bit 3's
+# master node 100 ps after the clock starts to rise, while bit 0 switches and the latch has just
+# closed.
 CASES = [
     Case("n", "a1059", 0, 0, True), Case("n", "a891", 0, 1, True),
     Case("n", "a466", 1, 0, True), Case("n", "a634", 1, 1, True),
@@ -31,6 +38,7 @@ CASES = [
     Case("p", "a1059", 0, 1, True), Case("p", "a891", 0, 0, True),
     Case("p", "a466", 1, 1, True), Case("p", "a634", 1, 0, True),
     Case("p", "d3", 0, 0, False),
+    Case("n", "a466", 0, 0, True, 1), Case("p", "a466", 0, 1, True, 1),
 ]
 NODES = sorted({case.node for case in CASES})
 NAMES = (["flag_n_before", "flag_p_before", "flag_n_after", "flag_p_after", "nbulk_peak", "pbulk_dip"]
@@ -39,7 +47,7 @@ NAMES = (["flag_n_before", "flag_p_before", "flag_n_after", "flag_p_after", "nbu
 
 def strike_params(case, peak):
     sources = {f"i0{side}_{node}": 0 for side in "np" for node in NODES}
-    return sources | {f"i0{case.side}_{case.node}": peak, "q3": case.q3, "clock": case.clock, "tf": FALL}
+    return sources | {f"i0{case.side}_{case.node}": peak, "q3": case.q3, "clock": case.clock, "edge": case.edge, "tf": FALL}
 
 
 def ready(case, found, vdd):
@@ -99,7 +107,7 @@ def bounds(test, name):
 def case_result(trials, case):
     """(detected I0, flip I0, ratio). An open bracket gives a bound: no detection makes the ratio at
     least top / flip, no flip makes it at most detect / top."""
-    label = f"{case.side} {{}} at node {case.node}"
+    label = f"{case.side} {{}} at node {case.name}"
     detect = bounds(trials.test(detected, case), label.format("detection"))
     flip = bounds(trials.test(flipped, case), label.format("flip"))
     detected_at = detect[1] if detect[1] is not None else detect[0]
@@ -111,7 +119,7 @@ def worst_ratios(results):
     worst = {}
     for case, (_, _, ratio) in results.items():
         if case.side not in worst or ratio > worst[case.side][0]:
-            worst[case.side] = (ratio, case.node)
+            worst[case.side] = (ratio, case.name)
     if set(worst) != {"n", "p"}:
         raise ValueError(f"cases cover sides {sorted(worst)}, both n and p needed")
     return worst
@@ -136,11 +144,11 @@ def main():
     trials, results = Trials(simulator(folder, codes), vdd), {}
     for case in CASES:
         results[case] = case_result(trials, case)
-        bench.show(f"detect_i0_{case.side}_{case.node}_ua", results[case][0] * 1e6)
-        bench.show(f"flip_i0_{case.side}_{case.node}_ua", results[case][1] * 1e6)
-    for side, (ratio, node) in sorted(worst_ratios(results).items()):
+        bench.show(f"detect_i0_{case.side}_{case.name}_ua", results[case][0] * 1e6)
+        bench.show(f"flip_i0_{case.side}_{case.name}_ua", results[case][1] * 1e6)
+    for side, (ratio, name) in sorted(worst_ratios(results).items()):
         bench.show(f"detect_ratio_{side}", ratio)
-        print(f"worst {side} case at node {node}")
+        print(f"worst {side} case at node {name}")
     bench.show("strike_runs", trials.count)
 
 

@@ -16,17 +16,17 @@ def quiet(case):
 
 def fake(thresholds, calls=None):
     """A simulator in which case c flags from thresholds[c][0] and upsets its node from thresholds[c][1]."""
-    cases = {(case.side, case.node): case for case in sensitivity.CASES}
+    cases = {(case.side, case.node, case.edge): case for case in sensitivity.CASES}
 
     def simulate(params):
         struck = [name for name, value in params.items() if name.startswith("i0") and value]
         assert len(struck) == 1
         side, node = struck[0][2], struck[0][4:]
-        case, peak = cases[side, node], params[struck[0]]
+        case, peak = cases[side, node, params["edge"]], params[struck[0]]
         assert (params["q3"], params["clock"]) == (case.q3, case.clock)
         if calls is not None:
             calls.append(peak)
-        detect, flip = thresholds.get((side, node), (1.0, 1.0))
+        detect, flip = thresholds.get(case, (1.0, 1.0))
         found = quiet(case)
         if peak >= detect:
             found[f"flag_{side}_after"] = VDD
@@ -44,9 +44,9 @@ def result(case, thresholds, calls=None):
     return sensitivity.case_result(sensitivity.Trials(fake(thresholds, calls), VDD), case)
 
 
-@pytest.mark.parametrize("case", sensitivity.CASES, ids=lambda case: f"{case.side}_{case.node}")
+@pytest.mark.parametrize("case", sensitivity.CASES, ids=lambda case: f"{case.side}_{case.name}")
 def test_known_thresholds_every_case(case):
-    detect, flip, ratio = result(case, {(case.side, case.node): (300e-6, 500e-6)})
+    detect, flip, ratio = result(case, {case: (300e-6, 500e-6)})
     assert 300e-6 <= detect < 300e-6 * 1.01
     assert 500e-6 * 0.99 < flip <= 500e-6
     assert ratio == pytest.approx(0.6, rel=0.02)
@@ -55,7 +55,7 @@ def test_known_thresholds_every_case(case):
 def test_grid_runs_are_shared_and_none_repeats():
     calls = []
     case = sensitivity.CASES[0]
-    result(case, {(case.side, case.node): (300e-6, 500e-6)}, calls)
+    result(case, {case: (300e-6, 500e-6)}, calls)
     assert len(calls) == len(set(calls))
     # 400, 200 and 800 uA on the grid, then seven bisections for each threshold
     assert {200e-6, 400e-6, 800e-6} <= set(calls) and not {100e-6, 1600e-6} & set(calls)
@@ -80,7 +80,7 @@ def test_pmos_drain_upsets_upwards():
 
 def test_no_flip_on_the_grid_bounds_the_ratio(capsys):
     case = sensitivity.CASES[1]
-    detect, flip, ratio = result(case, {(case.side, case.node): (300e-6, 1.0)})
+    detect, flip, ratio = result(case, {case: (300e-6, 1.0)})
     assert flip == sensitivity.GRID[-1]
     assert ratio == pytest.approx(300e-6 / sensitivity.GRID[-1], rel=0.02)
     assert f"no n flip at node {case.node} up to 3200 uA" in capsys.readouterr().out
@@ -88,7 +88,7 @@ def test_no_flip_on_the_grid_bounds_the_ratio(capsys):
 
 def test_no_detection_on_the_grid_bounds_the_ratio(capsys):
     case = sensitivity.CASES[5]
-    detect, flip, ratio = result(case, {(case.side, case.node): (1.0, 700e-6)})
+    detect, flip, ratio = result(case, {case: (1.0, 700e-6)})
     assert detect == sensitivity.GRID[-1]
     assert ratio == pytest.approx(sensitivity.GRID[-1] / 700e-6, rel=0.02)
     assert f"no p detection at node {case.node} up to 3200 uA" in capsys.readouterr().out
@@ -97,7 +97,7 @@ def test_no_detection_on_the_grid_bounds_the_ratio(capsys):
 def test_detection_at_the_lowest_grid_point_fails():
     case = sensitivity.CASES[0]
     with pytest.raises(spice.SimulationError, match="already at 12.5 uA"):
-        result(case, {(case.side, case.node): (1e-6, 500e-6)})
+        result(case, {case: (1e-6, 500e-6)})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -131,3 +131,15 @@ def test_garbled_strike_output_fails():
     text = "Doing analysis at TEMP = 27\nflag_n_after = 1.8.0\n"
     with pytest.raises(spice.SimulationError, match="no value"):
         spice.measures(text, sensitivity.NAMES)
+
+
+def test_edge_case_is_run_and_named_apart_from_its_static_case():
+    edge = next(case for case in sensitivity.CASES if case.edge)
+    static = next(case for case in sensitivity.CASES if not case.edge and case[:2] == edge[:2])
+    assert sensitivity.strike_params(edge, 1e-4)["edge"] == 1
+    assert sensitivity.strike_params(static, 1e-4)["edge"] == 0
+    assert edge.name != static.name
+    thresholds = {edge: (200e-6, 500e-6), static: (300e-6, 500e-6)}
+    trials = sensitivity.Trials(fake(thresholds), VDD)
+    assert sensitivity.case_result(trials, edge)[0] < 210e-6
+    assert sensitivity.case_result(trials, static)[0] > 290e-6
