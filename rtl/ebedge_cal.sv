@@ -17,13 +17,16 @@ module ebedge_cal (
     output logic       fail
 );
 
-  // A trial slot lasts 21 cycles, from tick 0 to the judgement at tick 20.
-  // The clear is requested at the end of tick 1 and CLR rises half a cycle
-  // later, so the judgement sees the 16 register edges that end ticks 2 to 17.
-  localparam logic [4:0] ClearTick = 5'd1;
-  localparam logic [4:0] JudgeTick = 5'd20;
-  localparam logic [4:0] FlushTick = ClearTick + 5'd2;
-  localparam logic [4:0] HoldTicks = 5'd3;
+  // The code changes on the rising edge that starts tick 0. The clear is
+  // requested at the end of ClearTick and CLR rises on the next falling edge,
+  // 18.5 cycles after the code change. A sensor leaving a code that flags at
+  // idle can hold its set for 10.5 cycles (P-sensor, ff_cold), and the
+  // set-dominant latch ignores a clear until then. The judgement at JudgeTick
+  // sees the 16 register edges that end ticks ClearTick + 1 to ClearTick + 16.
+  localparam logic [5:0] ClearTick = 6'd17;
+  localparam logic [5:0] JudgeTick = ClearTick + 6'd19;
+  localparam logic [5:0] FlushTick = ClearTick + 6'd2;
+  localparam logic [5:0] HoldTicks = 6'd3;
   localparam logic [2:0] LastTrial = 3'd5;
 
   typedef enum logic [2:0] {
@@ -46,7 +49,7 @@ module ebedge_cal (
 
   // state
   phase_t          phase;
-  logic [4:0]      tick;
+  logic [5:0]      tick;
   logic [2:0]      trial;
   logic [1:0][4:0] code;
   logic [1:0][4:0] found;
@@ -102,7 +105,7 @@ module ebedge_cal (
     case (phase)
       LAUNCH:  launch = 1'b1;
       // armed flags still reach the alerts during the hold, so a strike just before recal survives
-      HOLD:    launch = tick == HoldTicks - 5'd1;
+      HOLD:    launch = tick == HoldTicks - 1'b1;
       default: launch = 1'b0;
     endcase
     if (recal_rise) launch = 1'b0;
@@ -133,7 +136,7 @@ module ebedge_cal (
       flag_sync       <= flag_meta;
       recal_pipe      <= {recal_pipe[1:0], recal};
       host_clear_pipe <= {host_clear_pipe[1:0], host_clear};
-      tick            <= tick + 5'd1;
+      tick            <= tick + 1'b1;
 
       // clear requests last two cycles
       clear_first <= '0;

@@ -3,7 +3,7 @@
 module ebedge_cal_reset_tb;
 
   localparam int ResetCycles = 5;
-  localparam int WatchCycles = 160;
+  localparam int WatchCycles = 280;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;

@@ -3,28 +3,31 @@
 module ebedge_cal_tb;
 
   localparam real ClockPeriod = 10.0;
-  localparam int ResetBusyCycles = 133;
-  localparam int RecalBusyCycles = 136;
+  localparam int ResetBusyCycles = 245;
+  localparam int RecalBusyCycles = 248;
   localparam int IdleTimeout = RecalBusyCycles + 20;
   localparam int FirstTrialEdge = 3;
-  localparam int TrialCycles = 21;
+  localparam int TrialCycles = 37;
   localparam int SearchCycles = 6 * TrialCycles;
   localparam int FinishEdge = FirstTrialEdge + SearchCycles;
   localparam int PinSyncEdges = 3;
 
-  // the first edge that counts is the first after CLR rises, 2.5 cycles into a trial or FINISH
-  localparam int FirstJudgedEdge = 3;
+  // the first edge that counts is the first after CLR rises, 18.5 cycles into a trial or FINISH
+  localparam real SettleTime = 18.5 * ClockPeriod;
+  localparam int FirstJudgedEdge = 19;
   localparam int JudgedEdges = 16;
+  localparam int MidWindowEdge = FirstJudgedEdge + 7;
 
   localparam int SweepRuns = 33 * 16;
   localparam int WindowEdges = TrialCycles + 1;
-  localparam int FinishOffsets = 7;
+  localparam int FinishOffsets = FirstJudgedEdge + 4;
   localparam int StrikeTrials = 6;
   localparam int HostEdgeOffsets = 4;
   localparam int HostOffsets = 7;
   localparam int RecalOffsets = 7;
   localparam int RecalPoints = 6;
   localparam int CalibrateChecks = 3;
+  localparam int RecoveryCases = 4;
   localparam int PlannedChecks = SweepRuns * 6 + WindowEdges + FinishOffsets
                                 + StrikeTrials * 5 + 4 + 5 + 5
                                 + 5 * CalibrateChecks + 2 + 4 + 4 + 1 + 4
@@ -32,7 +35,8 @@ module ebedge_cal_tb;
                                 + HostOffsets * (CalibrateChecks + 2)
                                 + RecalOffsets * (CalibrateChecks + 2)
                                 + CalibrateChecks + 4 + RecalPoints * 4
-                                + CalibrateChecks + 4 + 4 + 6;
+                                + CalibrateChecks + 4 + 4
+                                + RecoveryCases * 3 + 6;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -67,8 +71,17 @@ module ebedge_cal_tb;
     count <= count + 4'd1;
   end
 
-  always @(posedge clr_n) flag_n <= #0.2 1'b0;
-  always @(posedge clr_p) flag_p <= #0.2 1'b0;
+  // A sensor leaving a code keeps a set asserted for recovery ns, and the
+  // set-dominant latch ignores a clear in that time.
+  realtime recovery = 0;
+  realtime code_n_change = 0;
+  realtime code_p_change = 0;
+
+  always @(code_n) code_n_change = $realtime;
+  always @(code_p) code_p_change = $realtime;
+
+  always @(posedge clr_n) if ($realtime - code_n_change >= recovery) flag_n <= #0.2 1'b0;
+  always @(posedge clr_p) if ($realtime - code_p_change >= recovery) flag_p <= #0.2 1'b0;
 
   // monitors
   int edges = 0;
@@ -102,10 +115,10 @@ module ebedge_cal_tb;
     if (edges != busy_cycles && !(edges < PinSyncEdges && prior_edges == prior_cycles)) busy_falls_off++;
   end
 
-  // CLR rises on a falling clock edge with the code settled for two cycles
+  // CLR rises on a falling clock edge with the code held for the settle time
   task automatic clear_rose;
     if ($realtime != clock_fall) clr_rises_off_edge++;
-    if ($realtime - code_change < 2 * ClockPeriod) clr_rises_early++;
+    if ($realtime - code_change < SettleTime) clr_rises_early++;
   endtask
 
   always @(posedge clr_n) begin
@@ -212,14 +225,16 @@ module ebedge_cal_tb;
     end
   endtask
 
+  // before trial 0's clear, in the hold of trial 1, inside trial 2's window,
+  // early in trial 3, at the end of trial 5 and just before busy falls
   function automatic int recal_edge(input int index);
     case (index)
-      0: return 5;
-      1: return 30;
-      2: return 52;
-      3: return 70;
-      4: return 128;
-      default: return 131;
+      0: return FirstTrialEdge + 2;
+      1: return FirstTrialEdge + TrialCycles + 6;
+      2: return FirstTrialEdge + 2 * TrialCycles + MidWindowEdge;
+      3: return FirstTrialEdge + 3 * TrialCycles + 4;
+      4: return FinishEdge - 1;
+      default: return ResetBusyCycles - 2;
     endcase
   endfunction
 
@@ -285,7 +300,7 @@ module ebedge_cal_tb;
     for (int trial = 0; trial < StrikeTrials; trial++) begin
       name = $sformatf("strike_trial_%0d", trial);
       start(trial * 3, 10, 20);
-      wait_edge(FirstTrialEdge + trial * TrialCycles + 10);
+      wait_edge(FirstTrialEdge + trial * TrialCycles + MidWindowEdge);
       @(negedge clk) strike(1'b0);
       wait_idle(cycles);
       known_miss(code_n == 11 || fail, {name, "_code_or_fail"});
@@ -296,11 +311,11 @@ module ebedge_cal_tb;
       check(!alert_n && !alert_p, {name, "_no_alert"});
     end
 
-    // strikes 126 cycles apart, of which only the first falls inside calibration
+    // strikes one search apart, of which only the first falls inside calibration
     name = "strike_every_search";
     start(0, 10, 20);
     for (int search = 0; search < 3; search++) begin
-      wait_edge(FirstTrialEdge + search * SearchCycles + 10);
+      wait_edge(FirstTrialEdge + search * SearchCycles + MidWindowEdge);
       @(negedge clk) strike(1'b0);
     end
     wait_idle(cycles);
@@ -313,7 +328,7 @@ module ebedge_cal_tb;
     name = "strike_every_trial";
     start(7, 10, 20);
     for (int trial = 0; trial < StrikeTrials; trial++) begin
-      wait_edge(FirstTrialEdge + trial * TrialCycles + 10);
+      wait_edge(FirstTrialEdge + trial * TrialCycles + MidWindowEdge);
       @(negedge clk) strike(1'b0);
     end
     wait_idle(cycles);
@@ -327,7 +342,7 @@ module ebedge_cal_tb;
     // a strike in the code-0 trial leaves code 2 with fail low
     name = "strike_code_zero_trial";
     start(5, 0, 20);
-    wait_edge(FirstTrialEdge + 5 * TrialCycles + 10);
+    wait_edge(FirstTrialEdge + 5 * TrialCycles + MidWindowEdge);
     @(negedge clk) strike(1'b0);
     wait_idle(cycles);
     known_miss(code_n == 1 || fail, {name, "_code_n"});
@@ -503,7 +518,7 @@ module ebedge_cal_tb;
     // recal while a trial holds CLR high
     // recal is seen on the edge after the trial's CLR rises
     start(0, 10, 20);
-    wait_edge(FirstTrialEdge + 2 * TrialCycles);
+    wait_edge(FirstTrialEdge + 2 * TrialCycles + FirstJudgedEdge - 3);
     raise_recal();
     wait_edge(3);
     check(clr_n && clr_p, "recal_under_trial_clear_setup");
@@ -513,6 +528,23 @@ module ebedge_cal_tb;
     check(clr_n_rises == 7, "recal_under_trial_clear_rises");
     check(code_n == 11 && code_p == 21, "recal_under_trial_clear_codes");
     check(!alert_n && !alert_p, "recal_under_trial_clear_no_alert");
+
+    // a sensor that recovers just inside the settle time from every flagged trial
+    for (run = 0; run < RecoveryCases; run++) begin
+      int level_n;
+      int level_p;
+      level_n = 3 + 9 * run;
+      level_p = 29 - 7 * run;
+      name = $sformatf("recovery_%0d_%0d", level_n, level_p);
+      recovery = SettleTime - 1.0;
+      start(run * 5, level_n, level_p);
+      wait_idle(cycles);
+      check(code_n == expected_code(level_n) && code_p == expected_code(level_p), {name, "_codes"});
+      check(cycles == ResetBusyCycles, {name, "_busy"});
+      repeat (40) @(negedge clk);
+      check(!alert_n && !alert_p, {name, "_no_alert"});
+      recovery = 0;
+    end
 
     // schedule invariants
     check(code_under_clear == 0, "code_applied_with_clr_low");
