@@ -1,7 +1,7 @@
 * calibration alone: reset released at 30 ns, then the logic searches both codes
 .include dut.sp
 .include rails.sp
-.param tcal=1.5u
+.param tcal=2.62u
 
 vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 vrecal recal_src 0 0

@@ -6,7 +6,7 @@ from . import bench, rig, signals, spice
 BITS = range(5)
 
 
-def calibrate(folder, vdd, duration=1.5e-6):
+def calibrate(folder, vdd, duration=2.62e-6):
     rig.link_image(folder)
     text = rig.run(folder, "calibrate", "calibrate.sp", {"tcal": duration})
     names = ["busy_end", "fail_end"] + [f"d{side}{bit}_end" for side in "np" for bit in BITS]

@@ -5,8 +5,8 @@ import numpy as np
 from . import bench, signals, spice
 
 BITS = range(5)
-RAMP_END, QUIET_FROM, RECAL_FROM, P_STRIKE_AGAIN = 1.0e-6, 3.05e-6, 3.51e-6, 3.4425e-6
-LATEST_SECOND_FALL = 4.96e-6
+RAMP_END, QUIET_FROM, RECAL_FROM, P_STRIKE_AGAIN = 1.0e-6, 4.17e-6, 4.63e-6, 4.5625e-6
+LATEST_SECOND_FALL = 7.2e-6
 SETTLED = 2e-3
 FINAL_CYCLES = 16
 LEAD = 0.3e-9

@@ -23,7 +23,7 @@ def code_names(sides):
 def false_flags(vdd):
     names = ["busy_fall", "alert_n_end", "alert_p_end", "nbulk_peak", "nbulk_idle", "pbulk_dip", "pbulk_idle"] + code_names("np")
     found = spice.measures(bench.deck_output(), names, may_fail=("busy_fall",))
-    calibrated(found, 1.45e-6)
+    calibrated(found, 2.57e-6)
     for side, code in codes(found, vdd).items():
         bench.show(f"code_{side}", code)
     bench.show("nbulk_excursion_mv", (found["nbulk_peak"] - found["nbulk_idle"]) * 1e3)
@@ -31,16 +31,16 @@ def false_flags(vdd):
     bench.show("false_flags", int(found["alert_n_end"] > vdd / 2) + int(found["alert_p_end"] > vdd / 2))
 
 
-def latency(vdd, end=1.62e-6):
+def latency(vdd, end=2.74e-6):
     names = ["busy_fall", "node_n_strike", "node_p_strike", "flag_n_before", "flag_p_before", "flag_n_rise",
              "flag_p_rise", "nlocal_peak", "plocal_dip"] + code_names("np")
     found = spice.measures(bench.deck_output(), names, may_fail=("busy_fall", "flag_n_rise", "flag_p_rise"))
-    calibrated(found, 1.49e-6)
+    calibrated(found, 2.61e-6)
     if found["node_n_strike"] < vdd / 2 or found["node_p_strike"] > vdd / 2:
         raise spice.SimulationError("a struck node is not in the state the strike needs; the register's count is off")
     for side, code in codes(found, vdd).items():
         bench.show(f"code_{side}", code)
-    for side, start in (("n", 1.5002e-6), ("p", 1.5802e-6)):
+    for side, start in (("n", 2.6202e-6), ("p", 2.7002e-6)):
         if found[f"flag_{side}_before"] > vdd / 2:
             raise spice.SimulationError(f"flag_{side} was already high before its strike")
         rise = found[f"flag_{side}_rise"]
@@ -57,7 +57,7 @@ def latency(vdd, end=1.62e-6):
 def bulk_200k(vdd):
     names = ["busy_fall", "node_n_strike", "flag_n_before", "flag_n_after", "nlocal_peak", "nbulk_peak"] + code_names("n")
     found = spice.measures(bench.deck_output(), names, may_fail=("busy_fall",))
-    calibrated(found, 1.49e-6)
+    calibrated(found, 2.61e-6)
     if found["node_n_strike"] < vdd / 2:
         raise spice.SimulationError("the struck node is low; the register's count is off")
     if found["flag_n_before"] > vdd / 2:

@@ -8,9 +8,9 @@ VDD = 1.8
 
 def working():
     found = {name: 0.0 for name in function.NAMES}
-    found |= {"clr_n_first": 1.66e-6, "clr_p_first": 1.66e-6, "busy_first_fall": 2.96e-6, "alert_n_struck": VDD,
-              "alert_p_struck": VDD, "clr_p_rise": 3.4405e-6, "clr_p_fall": 3.4605e-6, "alert_p_restruck": VDD,
-              "busy_recal": VDD, "busy_last_fall": 4.89e-6, "alert_p_kept": VDD, "node_n_strike": VDD,
+    found |= {"clr_n_first": 1.82e-6, "clr_p_first": 1.82e-6, "busy_first_fall": 4.08e-6, "alert_n_struck": VDD,
+              "alert_p_struck": VDD, "clr_p_rise": 4.5605e-6, "clr_p_fall": 4.5805e-6, "alert_p_restruck": VDD,
+              "busy_recal": VDD, "busy_last_fall": 7.12e-6, "alert_p_kept": VDD, "node_n_strike": VDD,
               "dn1_first": VDD, "dn3_first": VDD, "dn1_last": VDD, "dn3_last": VDD, "dp2_first": VDD, "dp2_last": VDD}
     return found
 
@@ -25,14 +25,14 @@ def test_a_working_run_holds_every_step():
     ("alert_p_kept", 0.0, "alert_p survived recal"),
     ("alert_n_quiet", VDD, "no alert while quiet"),
     ("busy_first_fall", None, "first calibration finished"),
-    ("busy_first_fall", 3.1e-6, "first calibration finished"),
+    ("busy_first_fall", 4.2e-6, "first calibration finished"),
     ("busy_first_fall", 0.9e-6, "first calibration finished"),
     ("clr_n_first", 0.5e-6, "trial 0 cleared both latches after the ramp"),
     ("clr_p_first", None, "trial 0 cleared both latches after the ramp"),
-    ("clr_p_rise", 3.445e-6, "second P strike fell inside CLR_P high"),
-    ("clr_p_fall", 3.44e-6, "second P strike fell inside CLR_P high"),
-    ("busy_last_fall", 2.96e-6, "recalibration finished"),
-    ("busy_last_fall", 5.0e-6, "recalibration finished"),
+    ("clr_p_rise", 4.565e-6, "second P strike fell inside CLR_P high"),
+    ("clr_p_fall", 4.56e-6, "second P strike fell inside CLR_P high"),
+    ("busy_last_fall", 4.08e-6, "recalibration finished"),
+    ("busy_last_fall", 7.25e-6, "recalibration finished"),
     ("alert_p_at_n", VDD, "N strike raised alert_n only"),
     ("dn0_first", VDD, "first calibration and recalibration gave the same codes"),
     ("dp2_last", 0.0, "first calibration and recalibration gave the same codes"),
