@@ -52,6 +52,13 @@ Loading the BSIM4 devices dominates. The mean step is 68 ps against the 100 ps m
 larger maximum step would save little, and the step is set by the register's edges. The same
 deck gave 268 s of analysis time with six simulations running at once, for the same counts.
 
+The profile was taken with a 2.5-cycle trial hold, when busy fell 133 cycles after reset. The
+hold is now 18.5 cycles and busy falls after 245 cycles, so every deck that calibrates simulates
+1.12 us more before its own window (false_flags 3.57 us, latency 2.74 us, bulk_200k 2.64 us) and
+the function bench, which calibrates twice, 2.24 us more (7.32 us). At the profiled rate of 79 s
+per simulated microsecond that adds about 88 s to each false_flags run. No run of the longer decks
+was profiled.
+
 Cost of the logic and its bridges
 ---------------------------------
 

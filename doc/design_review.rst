@@ -68,7 +68,7 @@ First review
        inside a 10 ns level clear was lost, recal erased a pending alert, and host_clear during a
        trial lowered the code.
      - medium
-     - CLR rises 2.5 cycles after the final code and busy stays high until the synchronisers
+     - CLR rises 18.5 cycles after the final code and busy stays high until the synchronisers
        have flushed. The latch clears on a short pulse formed from CLR's rising edge and is set
        dominant. Alerts are sticky, survive recal and clear only on host_clear, which is ignored
        while busy.
@@ -141,7 +141,7 @@ Second review
        replaced, and a recal during CLR high gave no clear at all.
      - medium
      - Every code, the final one too, is applied with CLR low. CLR rises on the falling clock
-       edge 2.5 cycles later and the judging starts after that, so CLR always has a rising edge
+       edge 18.5 cycles later and the judging starts after that, so CLR always has a rising edge
        inside each trial.
      - logic bench invariant that no code changes while CLR is high, cases for recal during
        CLR high
@@ -218,13 +218,15 @@ V8.
        restart pushed the end of calibration past every bench's window, and the trials cleared
        just after a clock edge while the row benches cleared mid-cycle.
      - high
-     - No repeat and no restart: six 21-cycle trial slots, each code applied with CLR low and
-       CLR raised on the falling edge 2.5 cycles later, where the count bench also clears.
-       busy falls exactly 133 cycles after rst_n rises and 136 after recal rises, and every
-       bench that calibrates fails with a message when busy has not fallen. The restart's
-       waveform is in the failure note on calibration restarts.
+     - No repeat and no restart: six 37-cycle trial slots, each code applied with CLR low and
+       CLR raised on the falling edge 18.5 cycles later, where the count bench also clears. The
+       hold was 2.5 cycles at first, and a comparator leaving a code that flags at idle still
+       held its set then (failure note on calibration judged on a stale flag). busy falls
+       exactly 245 cycles after rst_n rises and 248 after recal rises, and every bench that
+       calibrates fails with a message when busy has not fallen. The restart's waveform is in
+       the failure note on calibration restarts.
      - logic bench, cal_code_quiet, cal_code_below and false_flags at every corner
-     - cal_code_quiet met at every corner; cal_code_below met at tt and ff_hot, missed at ss_hot, ss_cold and ff_cold; false_flags 1 in ss_cold sample 3, 0 in the other 24 samples (clean-clone sign-off run of 33a2061, N-sensor from its layout)
+     - cal_code_quiet met at every corner; cal_code_below met at tt and ff_hot, missed at ss_hot, ss_cold and ff_cold; false_flags 1 in ss_cold sample 3, 0 in the other 24 samples (clean-clone sign-off run of 33a2061, N-sensor from its layout). With the 18.5-cycle hold cal_code_quiet is met and cal_code_below met at tt, ss_hot and ss_cold and missed at ff_cold (signoff sim calibration on db52dd1); false_flags not rerun
    * - V4
      - Start-up was not shown, and a sensor still settling at trial 0's clear would raise every
        code after it unseen.

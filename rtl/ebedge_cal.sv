@@ -19,10 +19,11 @@ module ebedge_cal (
 
   // The code changes on the rising edge that starts tick 0. The clear is
   // requested at the end of ClearTick and CLR rises on the next falling edge,
-  // 18.5 cycles after the code change. A sensor leaving a code that flags at
-  // idle can hold its set for 10.5 cycles (P-sensor, ff_cold), and the
-  // set-dominant latch ignores a clear until then. The judgement at JudgeTick
-  // sees the 16 register edges that end ticks ClearTick + 1 to ClearTick + 16.
+  // 18.5 cycles after the code change. A sensor stepping up from a flagged
+  // code holds its set for up to 13.5 cycles (N-sensor, ss_cold, four codes),
+  // and the set-dominant latch ignores a clear until then. The judgement at
+  // JudgeTick sees the 16 register edges that end ticks ClearTick + 1 to
+  // ClearTick + 16.
   localparam logic [5:0] ClearTick = 6'd17;
   localparam logic [5:0] JudgeTick = ClearTick + 6'd19;
   localparam logic [5:0] FlushTick = ClearTick + 6'd2;

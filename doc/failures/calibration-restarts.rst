@@ -17,9 +17,10 @@ cleared 7 ns after the edge.
 
 The repeat and the restart were removed. Every calibration now runs six trial slots of 21
 cycles, the sixth being the code-0 trial when the first five were quiet and otherwise a settling
-slot at the final code. busy falls exactly 133 cycles after rst_n rises and 136 cycles after a
-recal pulse rises. CLR is launched from a falling-edge flop, 2.5 cycles after the code change, so
-the clear lands in the middle of the cycle. The calibration bench raises CLR at the same point of
+slot at the final code. busy fell exactly 133 cycles after rst_n rises and 136 cycles after a
+recal pulse rises. CLR is launched from a falling-edge flop, then 2.5 cycles after the code change,
+so the clear lands in the middle of the cycle. The hold has since grown to 18.5 cycles, the slot
+to 37 cycles and busy to 245 and 248 cycles (failure note Calibration judged on a stale flag). The calibration bench raises CLR at the same point of
 the cycle through the same kit buffer. A strike during calibration can now only raise the chosen
 code, which fail does not report. The logic bench keeps its cases that expected the code to be
 restored as known misses.

@@ -42,14 +42,17 @@ raises no flag while the protected logic switches and adding one code of margin.
 | `busy` | out | high while calibrating |
 | `fail` | out | a threshold saturated at code 31 |
 
-After `rst_n` rises, both thresholds are calibrated in parallel. Each of six trial slots lasts 21
+After `rst_n` rises, both thresholds are calibrated in parallel. Each of six trial slots lasts 37
 cycles. A trial applies its code on a rising clock edge with `CLR` low, raises `CLR` on the
-falling edge 2.5 cycles later, and then judges the flag over the next 16 register transitions.
-Five trials find the largest flagged code by successive approximation, and the sixth tries code
-0 when the first five were quiet or otherwise settles the final code, the lowest quiet code plus
-one. Calibration therefore always takes the same time: `busy` falls exactly 133 cycles after
-`rst_n` rises and 136 cycles after `recal` rises (1.33 us and 1.36 us at 100 MHz), and the benches
-take their windows from these counts.
+falling edge 18.5 cycles later, and then judges the flag over the next 16 register transitions.
+The hold lets a comparator that leaves a code flagging at idle release its set before the clear,
+because the set-dominant latch ignores a clear while the set is still asserted. Five trials find
+the largest flagged code by successive approximation, and the sixth tries code 0 when the first
+five were quiet or otherwise settles the final code, the lowest quiet code plus one. The final
+code gets the same hold before its clear. Calibration therefore always takes the same time:
+`busy` falls exactly 245 cycles after `rst_n` rises and 248 cycles after `recal` rises (2.45 us
+and 2.48 us at 100 MHz), and the benches take their windows from these counts. This is longer
+than the architecture's calibration budget of 1.31 us, which assumed a 2.5-cycle hold.
 
 At power-up `rst_n` must stay low for at least 600 ns after the supply reaches its final value.
 The sensors' bias nodes take up to about 0.4 us to settle after a 1 us ramp from 0 V (ss_cold),
