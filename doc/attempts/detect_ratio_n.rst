@@ -94,8 +94,9 @@ path.
 The changes and their reasons are these:
 
 - A cascode with its gate on vc sits on the replica's drain, so the replica and the comparator
-  see the same drain voltage. The replica carries 2.25 uA a line and the comparator 2.21 uA a
-  line at code 10 (tt), and the comparator drain and the replica drain sit within 2 mV.
+  see the same drain voltage. In a development netlist with three return lines the replica
+  carried 2.25 uA a line and the comparator 2.21 uA a line at code 10 (tt), with the two drains
+  within 1 mV.
 - The return has four lines against three in the comparator, so the comparator takes a larger
   share of the strike charge than with six. Three lines gave a larger share but an idle offset of
   43.5 mV at ff_cold, code 0, and two lines gave 43 mV at tt.
@@ -115,8 +116,8 @@ The changes and their reasons are these:
 The design was judged on the schematic with the drawn wiring of the present layout added as
 capacitors (x 4.3 fF, s 6.4 fF, f 4.6 fF, BULK 9.7 fF), kit cells extracted. The code that
 calibration will give is taken as the lowest code with no flag over 100 cycles of
-`benches/count.sp` (ten settling clears first), plus one. Detection and flips were found by
-bisection with `benches/strike.sp` at that code, and latency with the same deck with bit 3
+``benches/count.sp`` (ten settling clears first), plus one. Detection and flips were found by
+bisection with ``benches/strike.sp`` at that code, and latency with the same deck with bit 3
 behind 2 kohm and a 350 uA, tf 30 ps strike on a_1059_315, clock held low. A flip is counted as
 the sensitivity bench counts it (latch node ended flipped, d3 crossed VDD/2).
 
@@ -139,7 +140,7 @@ sensor sees only the charge that reaches the bulk node. Against the 420 uA at wh
 crosses VDD/2 at tt, the tt detection is 0.63.
 
 The development configuration (the project's configuration with the N-sensor from its netlist)
-gave these whole-circuit figures with `signoff sim` at tt:
+gave these whole-circuit figures with ``signoff sim`` at tt:
 
 ===================================  ===============================
 Figure at tt                         Value
@@ -159,16 +160,21 @@ at ff_cold, and 28.1 and 25.7 mV at ff_hot. After a code step the decision node 
 discharges slowly on its large capacitor. That misses the two-cycle settling aim for large
 downward steps.
 
-The ff corners are given below where they were measured in the time available.
+At the ff corners no quiet code was found. Over 100 cycles at ff_cold the count is 100 at codes
+10 to 12, then 93, 51, 44, 32, 31, 25 at codes 13 to 18 and 21 at code 20. At ff_hot it is 100 at
+every code tried (10 to 14, 17 and 20), because the trip inverter's gain is low there and the
+widened set PMOS of the latch holds the flag set at idle up to about code 30 (see the failure
+note Trip inverter gain at ff_hot). Detection and latency were not measured at ff_cold and
+ff_hot.
 
 The attempt meets latency_n at tt, ss_hot and ss_cold in the development deck and
-detect_ratio_n at tt, but misses detect_ratio_n at ss_hot (0.90) and ss_cold (1.07), so its
-netlist was not adopted and the present N-sensor and its layout stay. At the ss corners the
-d3 case flips from 476 to 566 uA, against 644 uA at tt, while detection needs about twice the
+detect_ratio_n at tt, but misses detect_ratio_n at ss_hot (0.90) and ss_cold (1.07) and finds no
+quiet code at ff_cold and ff_hot, so its netlist was not adopted and the present N-sensor and
+its layout stay. At the ss corners the d3 case flips from 476 to 566 uA, against 644 uA at tt, while detection needs about twice the
 tt current. The finer code step was the largest single gain. Going through the development
 netlists at tt, one code of margin raised the detected I0 (a_466_413) from 322 to 476 uA with a
 step of 0.375 uA in the comparator, from 218 to 302 uA with 0.19 uA, and from 192 to 257 uA
-with 0.09 uA (three returns in the first two, four in the last). A further step would be to make the discrimination itself
-depend on duration, since the switching that sets the quiet code at tt is not the clock-edge
+with 0.09 uA (three returns in the first two, four in the last). A further step would be to
+make the discrimination itself depend on duration, since the switching that sets the quiet code at tt is not the clock-edge
 spike but a slower excursion of 5 to 12 mV lasting about 1 ns after every fourth rising edge,
 which the decision node integrates like a strike.
