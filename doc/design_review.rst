@@ -199,9 +199,10 @@ V8.
        on that strike.
      - high
      - None adopted. A second N-sensor (a comparator bias that tracks over the corners, a trip
-       device against a current source) and a third P-sensor (the common-gate current folded
-       into an NMOS decision stage) were built and measured, and neither detects better than
-       the first cut. Their figures and causes are in the design notes Attempts at
+       device against a current source) and a third and a fourth P-sensor (the common-gate
+       current folded into an NMOS decision stage) were built and measured. The fourth meets
+       latency_p and detect_ratio_p at tt without mismatch, but its fold mirror's mismatch
+       spreads the calibrated code over the whole DAC range, so none was adopted. Their figures and causes are in the design notes Attempts at
        detect_ratio_n and Attempts at latency_p.
      - detect_ratio_n and detect_ratio_p over ten struck cases, latency_n and latency_p, at
        every corner

@@ -130,3 +130,143 @@ kept.
 The netlist of this attempt was not adopted, because it meets no row that the first cut misses
 and its calibration lands on a code at which the latency strike is not flagged. The P-sensor of
 the design stays the first cut.
+
+A development copy of the calibration deck at tt, with the comparator's nodes saved, later showed
+the cause of the code-16 flag. The
+step from code 31 to code 16 pulled the IBIAS line down through the DAC units that were switched
+off, the replica gate overshot, and the comparator tripped 8 ns after the step and stayed tripped
+when CLR rose. The failure note on DAC switches that kick the bias line gives the figures. The
+fourth attempt removes that cause.
+
+Fourth attempt: a steered DAC and a doubled fold
+------------------------------------------------
+
+The fourth P-sensor keeps the folded comparator of the third attempt and changes four things.
+The DAC steers each unit either into the replica or, through a second switch on the inverted bit,
+into VDD, so that a code step leaves the IBIAS line alone. A second common-gate line and three more
+return lines double the current that the fold node carries, which doubles its transconductance,
+while the fold diode and the seven mirror lines stay, so the fold node's capacitance hardly grows.
+The decision load is doubled to 10 uA, which keeps the threshold at each code where it was and
+doubles the current that slews the decision node. The clamp follower is widened to w=0.84, which
+raises the decision node's resting level towards the trip point, and two lvt diodes catch the
+decision node near 1.45 V at a code that flags at idle, so the load does not stay in its linear
+region.
+
+=====================  =============================  =========================================
+Block                  Third attempt                  Fourth attempt
+=====================  =============================  =========================================
+DAC unit when off      switched off, drain at VSS     steered into VDD, drain near 1 V
+Common-gate lines      1 (w=4 l=0.25)                 2
+Return lines           3                              6
+Fold mirror            1 diode, 7 lines, gain 7       unchanged
+Decision load          5 uA                           10 uA
+Clamp follower         w=0.42                         w=0.84
+Decision node catch    none                           two lvt diodes in series
+=====================  =============================  =========================================
+
+Figures at tt
+~~~~~~~~~~~~~
+
+The figures below are schematic figures of the P-sensor, with the N-sensor from its drawn layout
+and the kit cells from their extracted layouts. Rows name the sign-off bench that made them
+(`signoff sim signoff/ebedge.toml BENCH --corner tt`) or a development deck, which is not kept in
+the repository.
+
+================================  ===============================  ============================
+Figure                            Value                            Run
+================================  ===============================  ============================
+Calibrated code, P                12                               latency and calibration
+Calibrated code, N                9                                same
+Flags over 100 cycles, code 11    0                                calibration
+Flags over 100 cycles, code 10    13                               calibration
+latency_p                         1.35 ns                          latency
+detect_ratio_p                    0.57 (worst at a466)             sensitivity
+path_delay                        0.59 %                           path_delay
+Idle pbulk offset, code 16 / 31   17.6 / 18.7 mV                   path_delay
+Idle pbulk offset, code 0         16.2 mV                          development copy of path_delay
+Supply of the pair, code 16       49.3 uA                          supply
+false_flags (5 samples)           0 in every sample                false_flags (-j 2)
+================================  ===============================  ============================
+
+The supply row covers the pair, and the P-sensor's own share was not measured separately. The count-based code agrees with calibration. A development count deck with the register counting
+at a settled code counts no flag over 102 cycles at code 11 and flags in 4 of 32 cycles at code
+10, so the lowest quiet code is 11 and the code with one code of margin is 12. A development strike
+deck at code 12 (350 uA, tf 30 ps, 2 kohm) gives 1.37 ns, close to the latency bench.
+
+The sensitivity bench strikes each case at tf 15 ps:
+
+=========================  ==================  ==============  =====
+Struck node                Detected I0 (uA)    Flip I0 (uA)    Ratio
+=========================  ==================  ==============  =====
+slave a1059, clock low     547                 2175            0.25
+slave a891, clock low      550                 1013            0.54
+master a466, clock high    550                 963             0.57
+master a634, clock high    550                 2150            0.26
+xor2_1 output d3           550                 1263            0.44
+=========================  ==================  ==============  =====
+
+Settling after a code step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settle time is taken from a development deck in which the register counts, CLR rises at every
+falling clock edge, and the code steps on a rising edge. It is the time from the step to the last
+moment the trip node is below half the supply.
+
+==================  ====================  =====================  ==============
+Step                Third attempt         Fourth attempt         Corner
+==================  ====================  =====================  ==============
+31 to 16            no trip (8 ns and     no trip                tt
+                    held past CLR in the
+                    calibration deck)
+0 to 16             10.4 ns               15.7 ns                tt
+0 to 11             not run               48.1 ns                tt
+==================  ====================  =====================  ==============
+
+Code 0 flags at idle and code 11 is the lowest quiet code at tt. The step into code 11 is slow
+because at the lowest quiet code the mirror exceeds the load by little. The decision node comes
+down in about 15 ns, but the trip device then stays partly on and the trip node rises towards
+1.7 V on its 0.5 uA load over another 30 ns. A trial at the lowest quiet code that follows a
+flagging code can therefore be judged flagged, which moves calibration up by one code.
+The 20 ns target is met for the 31 to 16 step and missed for the step into the lowest quiet code.
+
+Other corners
+~~~~~~~~~~~~~
+
+The latency bench was run at two more corners on this netlist
+(`signoff sim signoff/ebedge.toml latency --corner CORNER -j 1`). Calibration and the other rows
+were not run there, and ff_cold and ff_hot were not simulated.
+
+========  ==========  ==========
+Corner    Code, P     latency_p
+========  ==========  ==========
+tt        12          1.35 ns
+ss_hot    18          9.31 ns
+ss_cold   18          1.90 ns
+========  ==========  ==========
+
+At both corners the strike is flagged late at the calibrated code.
+
+Mismatch
+~~~~~~~~
+
+The false_flags bench draws device mismatch, and its five samples at tt calibrate the P-sensor to
+codes 31, 27, 1, 1 and 23, against 12 without mismatch. Development decks with the same seeds
+show the cause. The fold mirror's ratio, 4.9 without mismatch at code 16, came out at 2.9, 3.3 and
+6.4 in samples 1 to 3, while the common-gate current stayed between 2.5 and 2.9 uA. The fold
+diode is one device of w=0.42 l=0.25, so its threshold mismatch moves the ratio by tens of percent,
+which is more than the DAC's range can take up. At the code that calibration gave, the strike deck
+(350 uA, tf 30 ps, 2 kohm) flags after 0.89 ns in sample 1 (code 31) and 1.01 ns in sample 2
+(code 27), but after 2.54 ns in sample 3 (code 1) and not at all in sample 4 (code 1). Sample 1
+also ends at the top of the range, where the logic raises fail. Larger fold devices would match
+better but load the fold node, which sets the latency.
+
+Adoption
+~~~~~~~~
+
+The netlist of this attempt is not adopted. At tt without mismatch it meets every row that the
+first cut meets (cal_code_quiet, false_flags, path_delay, supply and the idle offsets at codes 0 and
+31) and latency_p and detect_ratio_p as well, but the pair's supply of 49.3 uA leaves 0.7 uA of
+margin, ss_hot and ss_cold miss latency_p, and the fold mirror's mismatch takes calibration to the
+ends of the DAC range in three of five samples, where the strike is flagged late or not at all.
+The P-sensor of the design stays the first cut. The steered DAC and the decision node catch do not
+depend on the fold and can be carried into a later P-sensor.

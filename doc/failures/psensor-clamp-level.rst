@@ -1,6 +1,9 @@
 Clamped level too near the trip point
 =====================================
 
+This was met while building the fourth attempt described in the design note Attempts at
+latency_p, whose netlist was not adopted. "Now" below refers to that attempt's final netlist.
+
 A wider clamp follower raises the decision node's resting level towards the trip point, so a
 strike needs less swing. With the clamp at w=1.26 and the lower clamp bias diode narrowed from
 w=3 to w=1, the resting level reached 0.525 V, the trip node rested at 0.70 V and every cycle

@@ -1,6 +1,10 @@
 DAC switches that kick the bias line
 ====================================
 
+This was met in the third attempt described in the design note Attempts at latency_p and fixed
+in the fourth. Neither netlist was adopted. "Now" below refers to the fourth attempt's final
+netlist.
+
 The third attempt described in the design note Attempts at latency_p switched each DAC unit off
 by opening its NMOS switch. The unit's drain then fell to VSS and the unit devices (w=1 l=2) went
 into their linear region, which took gate charge from the IBIAS line. A step from code 31 to

@@ -1,6 +1,9 @@
 Fold gain against fold speed
 ============================
 
+This was met while building the fourth attempt described in the design note Attempts at
+latency_p, whose netlist was not adopted. "Now" below refers to that attempt's final netlist.
+
 Two ways of raising the current that slews the decision node were tried on the folded P-sensor.
 Doubling the load to 10 uA and the mirror gain to 14 on one common-gate line added seven mirror
 gates to the fold node, which then fell more slowly. The lowest quiet code over 30 cycles was 14

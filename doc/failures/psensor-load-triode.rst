@@ -1,6 +1,9 @@
 Decision load in its linear region at a flagging code
 =====================================================
 
+This was met while building the fourth attempt described in the design note Attempts at
+latency_p, whose netlist was not adopted. "Now" below refers to that attempt's final netlist.
+
 At a code that flags at idle the mirrored current is below the 5 uA load, and in the third
 attempt nothing stopped the decision node short of VDD. It rose to 1.72 V, the load devices
 (20 lines of w=2 l=2) entered their linear region, and their drain-side gate charge loaded the

@@ -1,6 +1,9 @@
 Stronger trip load
 ==================
 
+This was met while building the fourth attempt described in the design note Attempts at
+latency_p, whose netlist was not adopted. "Now" below refers to that attempt's final netlist.
+
 The trip node of the folded P-sensor falls on the trip device against a 0.5 uA load, which takes
 most of a nanosecond near the trip point. Doubling the load to 1 uA, to slew the trip node
 faster, made the strike latency longer, 2.28 ns against 1.99 ns at code 12, because the trip
