@@ -250,7 +250,9 @@ Mismatch
 ~~~~~~~~
 
 The false_flags bench draws device mismatch, and its five samples at tt calibrate the P-sensor to
-codes 31, 27, 1, 1 and 23, against 12 without mismatch. Development decks with the same seeds
+codes 31, 27, 1, 1 and 23, against 12 without mismatch. The same bench on the first cut
+(`signoff sim signoff/ebedge.toml false_flags --corner tt -j 2`, schematic P-sensor) gives codes
+9, 10, 9, 9 and 9. Development decks with the same seeds
 show the cause. The fold mirror's ratio, 4.9 without mismatch at code 16, came out at 2.9, 3.3 and
 6.4 in samples 1 to 3, while the common-gate current stayed between 2.5 and 2.9 uA. The fold
 diode is one device of w=0.42 l=0.25, so its threshold mismatch moves the ratio by tens of percent,
@@ -267,6 +269,7 @@ The netlist of this attempt is not adopted. At tt without mismatch it meets ever
 first cut meets (cal_code_quiet, false_flags, path_delay, supply and the idle offsets at codes 0 and
 31) and latency_p and detect_ratio_p as well, but the pair's supply of 49.3 uA leaves 0.7 uA of
 margin, ss_hot and ss_cold miss latency_p, and the fold mirror's mismatch takes calibration to the
-ends of the DAC range in three of five samples, where the strike is flagged late or not at all.
+ends of the DAC range in three of five samples, in two of which the strike is flagged late or not
+at all.
 The P-sensor of the design stays the first cut. The steered DAC and the decision node catch do not
 depend on the fold and can be carried into a later P-sensor.

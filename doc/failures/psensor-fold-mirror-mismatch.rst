@@ -9,7 +9,8 @@ ratio sets the threshold as much as the code does. The fold diode is one device 
 kept small because the fold node's capacitance sets the latency. With the kit's mismatch drawn,
 the ratio at code 16 was 2.9, 3.3 and 6.4 in three samples against 4.9 without mismatch, and the
 false_flags bench at tt (`signoff sim signoff/ebedge.toml false_flags --corner tt -j 2`) calibrated
-the P-sensor to codes 31, 27, 1, 1 and 23 against 12. In the two samples at code 1 the strike of the
+the P-sensor to codes 31, 27, 1, 1 and 23 against 12. The first cut holds 9 or 10 in the same
+five samples. In the two samples at code 1 the strike of the
 latency row was flagged after 2.54 ns or not at all (development strike deck with the same seeds).
 
 No fix was made. The fold devices would need several times their area to match to within the
