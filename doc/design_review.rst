@@ -202,11 +202,15 @@ V8.
        on that strike.
      - high
      - None adopted. A second N-sensor (a comparator bias that tracks over the corners, a trip
-       device against a current source) and a third and a fourth P-sensor (the common-gate
-       current folded into an NMOS decision stage) were built and measured. The fourth meets
-       latency_p and detect_ratio_p at tt without mismatch, but its fold mirror's mismatch
-       spreads the calibrated code over the whole DAC range, so none was adopted. Their figures and causes are in the design notes Attempts at
-       detect_ratio_n and Attempts at latency_p.
+       device against a current source), a third N-sensor (a trip inverter tracked by its
+       clamp and a code step of a quarter of the present one) and a third and a fourth P-sensor
+       (the common-gate current folded into an NMOS decision stage) were built and measured.
+       The third N-sensor meets latency_n at tt and at both ss corners and detect_ratio_n at tt,
+       but misses detect_ratio_n at ss_hot and ss_cold and finds no quiet code at the ff
+       corners. The fourth P-sensor meets latency_p and detect_ratio_p at tt without mismatch,
+       but its fold mirror's mismatch spreads the calibrated code over the whole DAC range.
+       Their figures and causes are in the design notes Attempts at detect_ratio_n and
+       Attempts at latency_p.
      - detect_ratio_n and detect_ratio_p over twelve struck cases, latency_n and latency_p, at
        every corner
      - open: detect_ratio_n 0.77, 1.76, 6.48, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.81, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.58, no flag, no flag, 0.90, 1.21 ns; latency_p no flag at every corner (clean-clone sign-off run of 33a2061, N-sensor from its layout)
