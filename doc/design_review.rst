@@ -213,7 +213,7 @@ V8.
        Attempts at latency_p.
      - detect_ratio_n and detect_ratio_p over twelve struck cases, latency_n and latency_p, at
        every corner
-     - open: detect_ratio_n 0.77, 1.76, 6.48, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.81, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.58, no flag, no flag, 0.90, 1.21 ns; latency_p no flag at every corner (clean-clone sign-off run of 33a2061, N-sensor from its layout)
+     - open: detect_ratio_n 0.77, 1.76, 3.67, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.80, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.59 ns, no flag, no flag, 0.97 ns, 1.20 ns; latency_p no flag at every corner (clean-clone sign-off run of c129566, N-sensor from its layout); three attempts at the N side and four at the P side recorded
    * - V2
      - The P-sensor netlist was written by a script.
      - medium
@@ -234,7 +234,7 @@ V8.
        calibrates fails with a message when busy has not fallen. The restart's waveform is in
        the failure note on calibration restarts.
      - logic bench, cal_code_quiet, cal_code_below and false_flags at every corner
-     - cal_code_quiet met at every corner; cal_code_below met at tt and ff_hot, missed at ss_hot, ss_cold and ff_cold; false_flags 1 in ss_cold sample 3, 0 in the other 24 samples (clean-clone sign-off run of 33a2061, N-sensor from its layout). With the 18.5-cycle hold cal_code_quiet is met and cal_code_below met at tt, ss_hot and ss_cold and missed at ff_cold (signoff sim calibration on db52dd1); false_flags not rerun
+     - cal_code_quiet met at every corner; cal_code_below met at tt, ss_hot, ss_cold and ff_hot, missed at ff_cold, where the N trial at code 9 flags on a switching edge after a clear that took; false_flags 1 in ss_cold samples 3 and 4, 0 in the other 23 samples (clean-clone sign-off run of c129566, N-sensor from its layout)
    * - V4
      - Start-up was not shown, and a sensor still settling at trial 0's clear would raise every
        code after it unseen.
@@ -247,18 +247,14 @@ V8.
        wait, because a wait would lengthen every calibration after reset by about 60 cycles,
        and every bench's window with it.
      - function bench at every corner, reset released 630 ns after the ramp
-     - function bench met at tt, ff_cold and ff_hot, missed at ss_cold where the N strike raised no
-       alert at code 16, with equal first and last codes at all four (clean-clone sign-off run of
-       33a2061, N-sensor from its layout); ss_hot stopped there on a time step too small during the
-       ramp, and with the 1 ohm supply resistance added since it is met (signoff sim function at
-       ss_hot on 8eb2a2b)
+     - function bench met at tt, ss_hot and ff_hot with equal first and last codes; no value at ss_cold and ff_cold, whose runs of the 7.3 us bench signoff ended at its 30-minute time-out (clean-clone sign-off run of c129566, N-sensor from its layout)
    * - V5
      - path_delay was run at mid-code only, while the idle offset can grow with the code.
      - medium
      - path_delay runs at code 16 and code 31 in one deck, prints both codes' bulk offsets and
        sink currents, and its figure is the worse of the two delay changes.
      - path_delay at every corner
-     - the clean-clone sign-off run of 33a2061, N-sensor from its layout gave no path_delay value, because the N sink's device probe does not exist in the extracted netlist; the sink current is now read from a copy of the sink device, and path_delay is met at tt (0.62 %, signoff sim at tt); the other corners are not rerun
+     - path_delay met at every corner, at most 1.18 % (ss_cold) (clean-clone sign-off run of c129566, N-sensor from its layout)
    * - V6
      - The function bench's P strikes were sized to the P-sensor's fault (650 uA, tf 60 ps).
      - low
@@ -276,7 +272,7 @@ V8.
        a_466_413 crosses VDD/2 from 450 to 500 uA at tt and restores, and flips only from
        797 uA.
      - detect_ratio_n and detect_ratio_p at every corner
-     - ten cases run at every corner in the clean-clone sign-off run of 33a2061, N-sensor from its layout; figures as under V1
+     - twelve cases run at every corner in the clean-clone sign-off run of c129566, N-sensor from its layout; figures as under V1
    * - V8
      - CI took 34 minutes against an aim of 30, with more benches to come.
      - medium
@@ -284,4 +280,4 @@ V8.
        settings were compared, with the figures in the design note CPU time. Strike searches
        start from an octave grid, and each strike current is simulated once.
      - README, CI wall time of the landing run
-     - the clean-clone run of 33a2061 took about 43 minutes before it stopped on the failures above; the aim of 30 minutes is not met
+     - the clean-clone sign-off run of c129566, N-sensor from its layout took 76 minutes on 8 cores, 3,957 s of it in the spec check; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)

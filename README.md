@@ -67,27 +67,26 @@ how long a raised threshold stays.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ebedge.toml` of revision 33a2061, made in a
-fresh clone. The N-sensor is simulated from its extracted layout, the P-sensor from its SPICE
-netlist, and the sky130_fd_sc_hd cells from their extracted layouts. That run ended SIGNOFF FAIL:
-path_delay gave no value, because its probe of the N sink did not exist in the extracted netlist
-(fixed since, met at tt at 0.62 %), the ss_hot function run stopped during the supply ramp
-(a supply resistance added since), and the planted latency fault could not be judged while
-latency_n is open. A range gives the least and greatest of the five mismatch samples. "no flag"
-means that the flag had not risen when the run ended, and the bench window is the row's figure.
+The figures below come from the `.ci/run` of revision c129566 in a fresh clone, which ended
+SIGNOFF OPEN for both configurations. The N-sensor is simulated from its extracted layout, the
+P-sensor from its SPICE netlist, and the sky130_fd_sc_hd cells from their extracted layouts.
+A range gives the least and greatest of the five mismatch samples. "no flag" means that the
+flag had not risen when the run ended, and the bench window is the row's figure. "no value"
+means that the run gave none: the function runs at ss_cold and ff_cold had not finished when
+signoff's time-out of 30 minutes ended them.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | | | | |
-| function_corners | at least 1 | 1 | no value | 0 | 1 | 1 |
-| detect_ratio_n | at most 0.8 | 0.77 | 1.76 | 6.48 | 0.59 | 0.67 |
-| detect_ratio_p | at most 0.8 | 3.32 | 4.41 | 1.81 | 0.96 | 2.71 |
+| function_corners | at least 1 | 1 | 1 | no value | no value | 1 |
+| detect_ratio_n | at most 0.8 | 0.77 | 1.76 | 3.67 | 0.59 | 0.67 |
+| detect_ratio_p | at most 0.8 | 3.32 | 4.41 | 1.80 | 0.96 | 2.71 |
 | false_flags (5 samples) | at most 0 | 0 | 0 | 0 to 1 | 0 | 0 |
-| latency_n | at most 1.5 ns | 1.58 | no flag | no flag | 0.90 | 1.21 |
+| latency_n | at most 1.5 ns | 1.59 | no flag | no flag | 0.97 | 1.20 |
 | latency_p | at most 1.5 ns | no flag | no flag | no flag | no flag | no flag |
-| path_delay | at most 3 % | no value | no value | no value | no value | no value |
+| path_delay | at most 3 % | 0.62 | 0.83 | 1.18 | 0.42 | 0.32 |
 | cal_code_quiet | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| cal_code_below | at least 1 | 1 | 0 | 0 | 0 | 1 |
+| cal_code_below | at least 1 | 1 | 1 | 1 | 0 | 1 |
 | supply_current | at most 50 uA | 31.1 | | | | |
 | model_agreement | at most 10 % | no model yet | | | | |
 | bulk_200k (stretch) | at least 1 | 0 | 0 | 0 | 0 | 0 |
@@ -95,12 +94,12 @@ means that the flag had not risen when the run ended, and the bench window is th
 | logic_reset | at most 0 | 0 | | | | |
 | flow_setup, flow_hold, flow_route | | no flow yet | | | | |
 
-The calibration codes of development runs with the extracted N-sensor are 9, 9, 18, 11 and 16
-(N) and 9, 8, 16, 10 and 5 (P) at tt, ss_hot, ss_cold, ff_cold and ff_hot. The path_delay bench
-runs at code 16 and again at code 31 and judges the worse delay change. At tt it gives idle bulk
-offsets of 19 mV (nbulk) and 23 mV (pbulk) at both codes and 0.62 % of delay change (`signoff sim`
-at tt on revision 077d7a3). The earlier all-schematic run gave offsets of at most 24 mV and
-26 mV over the five corners.
+In the same run calibration gave codes 9, 9, 16, 11 and 16 (N) and 9, 7, 16, 10 and 5 (P) at tt,
+ss_hot, ss_cold, ff_cold and ff_hot. The sensitivity bench strikes twelve cases, and the worst
+case of the N side is the xor2_1 output d3 or the slave node a_891_413, that of the P side the
+master node a_466_413 at every corner. The path_delay bench runs at code 16 and again at code 31
+and judges the worse delay change. At tt it gives idle bulk offsets of 19 mV (nbulk) and 23 mV
+(pbulk) at both codes (`signoff sim` at tt on revision 077d7a3).
 
 
 ## Layout
@@ -165,11 +164,13 @@ numpy, scipy and pytest runs the measurements.
 | `make layout-plot` | redraws `doc/nsensor_layout.png` from that GDS |
 
 The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
-(false_flags bench at tt, sample 1: 206 s of ngspice analysis time for 2.45 us, reset, calibration
-and 100 cycles, in the sign-off run, which keeps eight simulations going). A run of `.ci/run` on
-a clean clone of this revision, on 8 cores, took 28 minutes of wall time, 1,654 s of it in the
-spec check. The design note CPU time profiles that run and compares
-simulator settings against the figures they must not move.
+(false_flags bench at tt, sample 1, in an earlier sign-off run that keeps eight simulations
+going). The `.ci/run` of revision c129566 on a clean clone, on 8 cores, took 76 minutes of wall
+time, 3,957 s of it in the spec check of `signoff/ebedge.toml`. That is over the aim of 30
+minutes and the bound of 60, because every calibrating bench grew by 1.12 us with the 18.5-cycle
+trial hold, and the function bench (7.3 us) now takes the longest. The design note CPU time
+profiles a whole-circuit run and compares simulator settings against the figures they must not
+move.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
