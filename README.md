@@ -138,14 +138,16 @@ spines. `doc/nsensor_layout.png` is drawn from the GDS by `layout/plot.py` (`mak
 
 The wiring alone takes most of the decision node's budget of 5 fF, devices included, so the
 node is over its budget. On the extracted layout the block_latency bench (code 16) gives no flag
-at tt or ss_cold and 1.14 ns at ff_hot, as listed in `signoff/pending`.
+at tt or ss_cold and 1.14 ns at ff_hot (clean-clone sign-off run of c129566), as listed in
+`signoff/pending`.
 
 `signoff/ebedge.toml` simulates the N-sensor from this layout in every whole-circuit row, and the
 P-sensor from its netlist. The body-tie straps and line loads of `cells/ebedge_pair.sp` stay,
 because they model wiring outside both sensors. With the extracted N-sensor the latency bench at
-tt calibrates to code 9 and gives latency_n 1.69 ns, against code 10 and 0.91 ns on the schematic.
+tt calibrates to code 9 and gives latency_n 1.59 ns (clean-clone sign-off run of c129566),
+against code 10 and 0.91 ns on the schematic in a development run with the 2.5-cycle trial hold.
 The failure note Wiring load of the first drawn N-sensor gives the function and calibration
-figures of the same development runs.
+figures of those development runs.
 
 ## Using it
 
