@@ -46,3 +46,8 @@ crossings: all
 
 clean:
 	rm -rf build
+
+.PHONY: flow
+
+flow:
+	bash flow/run.sh build/flow
