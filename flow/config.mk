@@ -21,7 +21,7 @@ export PLACE_DENSITY = 0.55
 # timing repair after the tree, against port budgets that follow it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
-export EBEDGE_SDC = $(SDC_FILE)
+export EBEDGE_SDC = $(flow_dir)/ebedge_cal.sdc
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
