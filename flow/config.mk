@@ -15,8 +15,8 @@ export SLOW_LIB_FILES = $(liberty_dir)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(liberty_dir)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY = 0.75
 
 # timing repair after the tree, against port budgets that follow it
 export SKIP_CTS_REPAIR_TIMING = 1
