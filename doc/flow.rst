@@ -125,3 +125,7 @@ and 16 clock tree cells (11 buffers and 5 inverters). Tap and fill cells are not
 is about twice the architecture's estimate of 150 cells. After timing repair the standard cells,
 taps included, cover 81 % of the core. Of the wall time, detailed routing takes 92 s and global
 routing 41 s, on a machine shared with other runs.
+
+The flow's KLayout DRC deck, which the bench does not run, finds no error in the merged GDS of the
+same run (``make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=RUN_FOLDER drc``, with the
+bench's run folder, in 11 s).
