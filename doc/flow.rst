@@ -127,5 +127,5 @@ taps included, cover 81 % of the core. Of the wall time, detailed routing takes 
 routing 41 s, on a machine shared with other runs.
 
 The flow's KLayout DRC deck, which the bench does not run, finds no error in the merged GDS of the
-same run (``make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=RUN_FOLDER drc``, with the
+same run (``make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=RUN_FOLDER drc``, with the
 bench's run folder, in 11 s).
