@@ -100,7 +100,7 @@ Results
 
 The figures come from the routed layout, with the flow's own extraction (OpenRCX) and the kit's
 slow and fast Liberty, in ``signoff sim signoff/ebedge.toml flow --out build/sim_flow`` on
-revision f213faf.
+revision 9541d15.
 
 =======================  ========  ========  ================================
 Figure                   slow      fast      Worst path endpoint
@@ -117,14 +117,14 @@ Core area                                4,144 um2
 Die area                                 4,721 um2
 Logic cells                              307
 Wire length                              5,763 um
-Wall time on one core                    2 min 57 s
+Wall time on one core                    3 min 0 s
 =======================================  =================
 
 The 307 logic cells are 61 registers, 196 gates, 5 inverters, 29 buffers added by timing repair
 and 16 clock tree cells (11 buffers and 5 inverters). Tap and fill cells are not counted. This
 is about twice the architecture's estimate of 150 cells. After timing repair the standard cells,
-taps included, cover 81 % of the core. Of the wall time, detailed routing takes 92 s and global
-routing 41 s, on a machine shared with other runs.
+taps included, cover 81 % of the core. Of the wall time, detailed routing takes 97 s and global
+routing 38 s, on a machine shared with other runs.
 
 The flow's KLayout DRC deck, which the bench does not run, finds no error in the merged GDS of the
 same run (``make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=RUN_FOLDER drc``, with the
