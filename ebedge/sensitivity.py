@@ -45,9 +45,9 @@ NAMES = (["flag_n_before", "flag_p_before", "flag_n_after", "flag_p_after", "nbu
          + [f"{node}_{what}" for node in NODES for what in ("start", "low", "high", "end")])
 
 
-def strike_params(case, peak):
+def strike_params(case, peak, fall=FALL):
     sources = {f"i0{side}_{node}": 0 for side in "np" for node in NODES}
-    return sources | {f"i0{case.side}_{case.node}": peak, "q3": case.q3, "clock": case.clock, "edge": case.edge, "tf": FALL}
+    return sources | {f"i0{case.side}_{case.node}": peak, "q3": case.q3, "clock": case.clock, "edge": case.edge, "tf": fall}
 
 
 def ready(case, found, vdd):
@@ -70,13 +70,13 @@ def flipped(case, found, vdd):
 class Trials:
     """Strike runs at the calibrated codes, each (case, I0) simulated once."""
 
-    def __init__(self, simulate, vdd):
-        self.simulate, self.vdd, self.done = simulate, vdd, {}
+    def __init__(self, simulate, vdd, fall=FALL):
+        self.simulate, self.vdd, self.fall, self.done = simulate, vdd, fall, {}
 
     def strike(self, case, peak):
         key = (case, round(peak * 1e12))
         if key not in self.done:
-            found = self.simulate(strike_params(case, peak))
+            found = self.simulate(strike_params(case, peak, self.fall))
             if not ready(case, found, self.vdd):
                 raise spice.SimulationError(f"node {case.node} is not in the state that a {case.side} strike upsets")
             if found[f"flag_{case.side}_before"] > self.vdd / 2:
@@ -92,16 +92,16 @@ class Trials:
         return len(self.done)
 
 
-def bounds(test, name):
+def bounds(test, name, grid=GRID, start=START, steps=STEPS):
     """(low, high) of the threshold; high is None where nothing happened up to the grid's top."""
     try:
-        low, high = search.bracket(test, GRID, START)
+        low, high = search.bracket(test, grid, start)
     except search.Unbracketed as error:
         if error.side == "low":
-            raise spice.SimulationError(f"{name} happens already at {GRID[0] * 1e6:g} uA") from None
-        print(f"no {name} up to {GRID[-1] * 1e6:g} uA")
-        return GRID[-1], None
-    return search.threshold(test, low, high, STEPS)
+            raise spice.SimulationError(f"{name} happens already at {grid[0] * 1e6:g} uA") from None
+        print(f"no {name} up to {grid[-1] * 1e6:g} uA")
+        return grid[-1], None
+    return search.threshold(test, low, high, steps)
 
 
 def case_result(trials, case):
