@@ -46,3 +46,9 @@ crossings: all
 
 clean:
 	rm -rf build
+
+.PHONY: temp-sweep noise area
+
+temp-sweep: all
+	$(SIGNOFF) sim signoff/ebedge.toml model --corner tt,ss_hot,ff_hot --at temp=-40,0,27,85,125 -j $(CORES) --out build/temp
+	python3 plots/threshold_temperature.py build/temp doc/threshold_temperature.png
