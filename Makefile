@@ -52,3 +52,9 @@ clean:
 temp-sweep: all
 	$(SIGNOFF) sim signoff/ebedge.toml model --corner tt,ss_hot,ff_hot --at temp=-40,0,27,85,125 -j $(CORES) --out build/temp
 	python3 plots/threshold_temperature.py build/temp doc/threshold_temperature.png
+
+noise: all
+	$(SIGNOFF) sim signoff/ebedge.toml noise --corner tt --out build/noise
+
+area:
+	python3 -m ebedge.area cells/ebedge_nsensor.sp cells/ebedge_psensor.sp
