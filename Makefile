@@ -4,7 +4,7 @@ CORES ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all run check test logic signoff dac-sweep crossings layout layout-plot clean
+.PHONY: all run check test logic signoff dac-sweep crossings layout layout-plot clean flow temp-sweep noise area
 
 all: build/ebedge_cal.vvp layout
 
@@ -47,7 +47,15 @@ crossings: all
 clean:
 	rm -rf build
 
-.PHONY: flow
-
 flow:
 	bash flow/run.sh build/flow
+
+temp-sweep: all
+	$(SIGNOFF) sim signoff/ebedge.toml model --corner tt,ss_hot,ff_hot --at temp=-40,0,27,85,125 -j $(CORES) --out build/temp
+	python3 plots/threshold_temperature.py build/temp doc/threshold_temperature.png
+
+noise: all
+	$(SIGNOFF) sim signoff/ebedge.toml noise --corner tt --out build/noise
+
+area:
+	python3 -m ebedge.area cells/ebedge_nsensor.sp cells/ebedge_psensor.sp
