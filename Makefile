@@ -4,9 +4,9 @@ CORES ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all run check test logic signoff dac-sweep crossings layout layout-plot clean
+.PHONY: all run check test logic signoff dac-sweep crossings layout layout-plot clean model map
 
-all: build/ebedge_cal.vvp layout
+all: build/ebedge_cal.vvp layout model
 
 build/ebedge_cal.vvp: rtl/ebedge_cal_cosim.sv rtl/ebedge_cal.sv
 	mkdir -p build
@@ -43,6 +43,16 @@ crossings: all
 	    $(SIGNOFF) sim crossings/ebedge.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner; \
 	  done; \
 	done
+
+model: build/model/ebedge_bics.osdi
+
+build/model/ebedge_bics.osdi: model/ebedge_bics.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+map: all
+	$(SIGNOFF) sim signoff/ebedge.toml model_map flip_map --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/map
+	$(PYTHON_EXE) plots/detection_map.py build/map doc/detection_map.png
 
 clean:
 	rm -rf build

@@ -36,8 +36,10 @@ def flatten(path, seen=()):
 
 
 def deck(title, bench_file, params=None, control=""):
-    """A whole deck: title, header, netlist, bench file, parameters last so they win, control block."""
-    lines = [title, f".include {given('SIGNOFF_HEADER')}", f".include {given('SIGNOFF_NETLIST')}", flatten(ROOT / "benches" / bench_file)]
+    """A whole deck: title, header, netlist, bench file (or files, in order), parameters last so they win, control block."""
+    files = [bench_file] if isinstance(bench_file, str) else list(bench_file)
+    lines = [title, f".include {given('SIGNOFF_HEADER')}", f".include {given('SIGNOFF_NETLIST')}"]
+    lines += [flatten(ROOT / "benches" / name) for name in files]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     lines += [control, ".end"]
     return "\n".join(lines)

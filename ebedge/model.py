@@ -1,0 +1,280 @@
+"""Command bench: calibrate, fit the sensor model to block runs of both sensors at the calibrated
+codes, then find the minimum detected I0 at tf 30 ps on the model and on the transistors, each
+on the held register's well behind 2 kohm. model_error_pct is the worse side's difference."""
+
+import os
+
+import numpy as np
+
+from . import bench, calibrate, fit, rig, search, signals, spice
+
+SIDES = "np"
+RAMP_CODES = (4, 8, 16, 24, 31)
+RAMP_START, RAMP_TIME, RAMP_SPAN = 5e-9, 300e-9, 0.3
+STEP_START, STEP_RISE, STEP_END = 5e-9, 20e-12, 30e-9
+STEP_ABOVE = (0.01, 0.02, 0.04, 0.08, 0.16)
+# pulses of the excursion shaped like a strike's: 50 ps up, a linear fall back to idle over each
+# of these times, bisected for the least height that FLAG rises to; the P-sensor's well holds a
+# strike's excursion about three times longer than the N-sensor's, and its decision is slower
+PULSE_FALLS = {"n": (1e-9, 3e-9), "p": (3e-9, 10e-9)}
+PULSE_RISE, PULSE_AFTER, PULSE_RANGE, PULSE_STEPS = 50e-12, 10e-9, 0.3, 6
+SWEEP = (-0.04, 0.25, 0.002)
+AC_FREQUENCY = 100e6
+
+FALL = 30e-12
+# octave grid of the model's search, then bisection inside the octave found
+GRID = [12.5e-6 * 2**octave for octave in range(9)]
+START = GRID.index(400e-6)
+MODEL_STEPS = 7
+# the transistors start from the model's answer with this bracket, widened by the same factor
+# where it does not hold
+SPREAD = 1.2
+WIDEN = 4
+TRANSISTOR_STEPS = 5
+
+
+def temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise spice.SimulationError("SIGNOFF_TEMP is not set to a number") from None
+
+
+def bits(code):
+    return {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def alter_bits(code, vdd):
+    return [f"alter vb{bit} dc = {((code >> bit) & 1) * vdd}" for bit in range(5)]
+
+
+def control(lines):
+    return "\n".join([".control", "save v(flag) v(bulk) i(vexc)", *lines, "quit", ".endc"])
+
+
+# block runs
+
+def bulk_sweep(folder, side, code):
+    """Static I-V of the bulk port at the code: (excursion, current the sensor takes)."""
+    name = f"bulk_{side}"
+    low, high, step = SWEEP
+    rig.run(folder, name, (f"model_block_{side}.sp", f"model_sensor_{side}.sp"), bits(code),
+            control([f"dc vexc {low} {high} {step}", f"wrdata {name}.txt -i(vexc)"]))
+    excursion, (current,) = spice.table(folder / f"{name}.txt", 1)
+    return excursion, current
+
+
+def idle_excursion(excursion, current):
+    """Where the sensor's bulk current crosses zero upwards."""
+    found = signals.first_crossing(excursion, current, 0.0, rising=True)
+    if found is None:
+        raise spice.SimulationError("the bulk current does not cross zero in the sweep: no idle point")
+    return found
+
+
+def capacitance(text):
+    found = spice.measures(text, ["bulk_admittance"])["bulk_admittance"]
+    if not found or found <= 0:
+        raise spice.SimulationError(f"the bulk port gives no capacitive admittance ({found})")
+    return found / (2 * np.pi * AC_FREQUENCY)
+
+
+def flag_time(path, start, vdd):
+    """First rise of FLAG after start, None if none; an error if FLAG is already high at start."""
+    time, (flag,) = spice.table(path, 1)
+    if np.interp(start, time, flag) > vdd / 2:
+        return "high"
+    return signals.first_crossing(time, flag, vdd / 2, rising=True, after=start)
+
+
+def ramps(folder, side, codes, idle, vdd):
+    """AC admittance at idle, then one slow ramp of the excursion a code: (capacitance, [Run])."""
+    name = f"ramp_{side}"
+    lines = [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", "let bulk_admittance = -imag(i(vexc))", "print bulk_admittance"]
+    for code in codes:
+        lines += alter_bits(code, vdd)
+        lines += [f"tran 100p {RAMP_START + RAMP_TIME + 5e-9:g} 0 200p", f"wrdata {name}_{code}.txt v(flag)", "destroy all"]
+    params = bits(codes[0]) | {"vidle": idle, "vend": idle + RAMP_SPAN, "tstart": RAMP_START, "trise": RAMP_TIME}
+    text = rig.run(folder, name, (f"model_block_{side}.sp", f"model_sensor_{side}.sp"), params, control(lines))
+    corners = ((0.0, idle), (RAMP_START, idle), (RAMP_START + RAMP_TIME, idle + RAMP_SPAN), (RAMP_START + RAMP_TIME + 1.0, idle))
+    runs = []
+    for code in codes:
+        found = flag_time(folder / f"{name}_{code}.txt", RAMP_START, vdd)
+        if found == "high":
+            print(f"{side} side flags at idle at code {code}; its ramp is left out")
+            continue
+        if found is None:
+            raise spice.SimulationError(f"{side} side: FLAG did not rise on the ramp at code {code}")
+        runs.append(fit.Run(corners, code, found, RAMP_START + RAMP_TIME + 5e-9))
+    return capacitance(text), runs
+
+
+def steps(folder, side, code, idle, tripped, vdd):
+    """Fast steps of the excursion from idle to above the static trip level at the code."""
+    name = f"step_{side}"
+    lines, heights = [], [tripped + above for above in STEP_ABOVE]
+    for index, height in enumerate(heights):
+        pwl = f"[ 0 {idle:.6g} {STEP_START:g} {idle:.6g} {STEP_START + STEP_RISE:g} {height:.6g} ]"
+        lines += [f"alter @vexc[pwl] = {pwl}", f"tran 5p {STEP_END:g} 0 20p", f"wrdata {name}_{index}.txt v(flag)", "destroy all"]
+    params = bits(code) | {"vidle": idle, "vend": heights[0], "tstart": STEP_START, "trise": STEP_RISE}
+    rig.run(folder, name, (f"model_block_{side}.sp", f"model_sensor_{side}.sp"), params, control(lines))
+    runs = []
+    for index, height in enumerate(heights):
+        found = flag_time(folder / f"{name}_{index}.txt", STEP_START, vdd)
+        if found in ("high", None):
+            raise spice.SimulationError(f"{side} side: FLAG {'was already high' if found else 'did not rise'} on the step to {height * 1e3:.1f} mV")
+        corners = ((0.0, idle), (STEP_START, idle), (STEP_START + STEP_RISE, height), (STEP_END, height))
+        runs.append(fit.Run(corners, code, found, STEP_END))
+    return runs
+
+
+def pulse_end(fall):
+    return STEP_START + PULSE_RISE + fall + PULSE_AFTER
+
+
+def pulses(folder, side, code, idle, tripped, vdd):
+    """One fit.Run a fall time: the pulse at the least height (found to PULSE_STEPS bisections) that FLAG rose to."""
+    count, found = 0, []
+
+    def detected(height, fall):
+        nonlocal count
+        count += 1
+        name = f"pulse_{side}{count}"
+        params = bits(code) | {"vidle": idle, "vend": height, "tstart": STEP_START, "trise": PULSE_RISE, "tfall": fall}
+        rig.run(folder, name, (f"model_block_{side}.sp", f"model_sensor_{side}.sp"), params,
+                control([f"tran 5p {pulse_end(fall):g} 0 20p", f"wrdata {name}.txt v(flag)"]))
+        flag = flag_time(folder / f"{name}.txt", STEP_START, vdd)
+        if flag == "high":
+            raise spice.SimulationError(f"{side} side: FLAG high before the pulse at code {code}")
+        return flag is not None
+
+    for fall in PULSE_FALLS[side]:
+        try:
+            low, high = search.threshold(lambda height: detected(height, fall), tripped, tripped + PULSE_RANGE, PULSE_STEPS)
+        except search.Unbracketed as error:
+            raise spice.SimulationError(f"{side} side: pulses of {fall * 1e9:g} ns fall are not bracketed between the trip level and "
+                                        f"{PULSE_RANGE * 1e3:g} mV above it ({error})") from None
+        corners = ((0.0, idle), (STEP_START, idle), (STEP_START + PULSE_RISE, high), (STEP_START + PULSE_RISE + fall, idle))
+        found.append(fit.Run(corners, code, None, pulse_end(fall)))
+    return found
+
+
+def fitted(folder, side, code, vdd, temp):
+    """The block runs of one sensor at its calibrated code and the model parameters fitted to them."""
+    excursion, current = bulk_sweep(folder, side, code)
+    idle = idle_excursion(excursion, current)
+    codes = sorted(set(RAMP_CODES) | {code})
+    c_well, ramp_runs = ramps(folder, side, codes, idle, vdd)
+    at_code = [run for run in ramp_runs if run.code == code]
+    if not at_code:
+        raise spice.SimulationError(f"{side} side flags at idle at its calibrated code {code}")
+    tripped = float(np.interp(at_code[0].flag_time, *np.array(at_code[0].corners).T))
+    step_runs = steps(folder, side, code, idle, tripped, vdd)
+    pulse_runs = pulses(folder, side, code, idle, tripped, vdd)
+    # the I-V is fitted below the trip level, where the decision path leaves the bulk node alone
+    quiet = excursion <= tripped
+    data = fit.Data(excursion[quiet], current[quiet], code, ramp_runs + step_runs, pulse_runs, idle)
+    params, worst = fit.fit(data, temp)
+    params["c_well"] = c_well
+    return params, {"idle_mv": idle * 1e3, "trip_mv": tripped * 1e3, "fit_error_pct": worst * 100}
+
+
+def show_params(side, params, notes):
+    for name, value in sorted(params.items()):
+        bench.show(f"{name}_{side}", float(value))
+    for name, value in notes.items():
+        bench.show(f"{name}_{side}", float(value))
+
+
+# strike runs
+
+def strike_runner(folder, side, code, params=None):
+    """detected(I0) on the transistors, or on the model when params are given."""
+    count = 0
+    dut = f"model_bics_{side}.sp" if params else f"model_sensor_{side}.sp"
+    fixed = bits(code) | {"tf": FALL} | ({"code": code} | {name: f"{value:.6g}" for name, value in params.items()} if params else {})
+    kind = "model" if params else "transistor"
+
+    def detected(peak):
+        nonlocal count
+        count += 1
+        text = rig.run(folder, f"strike_{kind}_{side}{count}", (f"model_strike_{side}.sp", dut), fixed | {"i0": f"{peak:.6g}"})
+        found = spice.measures(text, ["flag_before", "flag_after"])
+        vdd = bench.vdd()
+        if found["flag_before"] > vdd / 2:
+            raise spice.SimulationError(f"{side} {kind}: FLAG is high before the strike at code {code}")
+        return found["flag_after"] > vdd / 2
+
+    return detected
+
+
+def model_threshold(detected):
+    """(low, high) of the model's minimum detected I0, high None if nothing up to the grid's top."""
+    try:
+        low, high = search.bracket(detected, GRID, START)
+    except search.Unbracketed as error:
+        if error.side == "low":
+            raise spice.SimulationError(f"the model detects already at {GRID[0] * 1e6:g} uA") from None
+        return GRID[-1], None
+    return search.threshold(detected, low, high, MODEL_STEPS)
+
+
+def transistor_threshold(detected, guess):
+    """(low, high) of the transistors' minimum detected I0, bracketed around the model's answer;
+    high is None where nothing is detected up to the top of the model's grid."""
+    top = GRID[-1]
+    low, high = guess / SPREAD, min(guess * SPREAD, top)
+    for _ in range(WIDEN):
+        below, above = detected(low), detected(high)
+        if not below and above:
+            return search.threshold(detected, low, high, TRANSISTOR_STEPS)
+        if below:
+            low, high = low / SPREAD**2, low
+        elif high >= top:
+            return top, None
+        else:
+            low, high = high, min(high * SPREAD**2, top)
+    raise spice.SimulationError(f"no bracket of the transistors' detected I0 within {SPREAD**(2 * WIDEN):.1f} times the model's {guess * 1e6:.1f} uA")
+
+
+def error_pct(model, transistor):
+    return abs(model - transistor) / transistor * 100
+
+
+def worst_error(errors):
+    """The larger of {side: error}, both sides needed."""
+    if set(errors) != set(SIDES):
+        raise ValueError(f"errors for sides {sorted(errors)}, both n and p needed")
+    return max(errors.values())
+
+
+def main():
+    folder, vdd, temp = bench.folder(), bench.vdd(), temperature()
+    codes, busy_end, failed = calibrate.calibrate(folder, vdd)
+    calibrate.show(codes, busy_end, failed)
+    errors, missed = {}, []
+    for side in SIDES:
+        params, notes = fitted(folder, side, codes[side], vdd, temp)
+        show_params(side, params, notes)
+        _, model = model_threshold(strike_runner(folder, side, codes[side], params))
+        if model is None:
+            print(f"{side} model: no detection up to {GRID[-1] * 1e6:g} uA")
+            missed.append(side)
+            continue
+        bench.show(f"i0_model_{side}_ua", model * 1e6)
+        _, transistor = transistor_threshold(strike_runner(folder, side, codes[side]), model)
+        if transistor is None:
+            print(f"{side} transistors: no detection up to {GRID[-1] * 1e6:g} uA")
+            missed.append(side)
+            continue
+        bench.show(f"i0_transistor_{side}_ua", transistor * 1e6)
+        errors[side] = error_pct(model, transistor)
+        bench.show(f"model_error_{side}_pct", errors[side])
+    if missed:
+        print(f"no model_error_pct: side {', '.join(missed)} detects nothing up to {GRID[-1] * 1e6:g} uA")
+        return
+    bench.show("model_error_pct", worst_error(errors))
+
+
+if __name__ == "__main__":
+    bench.main(main)
