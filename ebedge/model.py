@@ -188,17 +188,17 @@ def show_params(side, params, notes):
 
 # strike runs
 
-def strike_runner(folder, side, code, params=None):
-    """detected(I0) on the transistors, or on the model when params are given."""
+def strike_runner(folder, side, code, params=None, fall=FALL):
+    """detected(I0) at the fall time on the transistors, or on the model when params are given."""
     count = 0
     dut = f"model_bics_{side}.sp" if params else f"model_sensor_{side}.sp"
-    fixed = bits(code) | {"tf": FALL} | ({"code": code} | {name: f"{value:.6g}" for name, value in params.items()} if params else {})
+    fixed = bits(code) | {"tf": f"{fall:.6g}"} | ({"code": code} | {name: f"{value:.6g}" for name, value in params.items()} if params else {})
     kind = "model" if params else "transistor"
 
     def detected(peak):
         nonlocal count
         count += 1
-        text = rig.run(folder, f"strike_{kind}_{side}{count}", (f"model_strike_{side}.sp", dut), fixed | {"i0": f"{peak:.6g}"})
+        text = rig.run(folder, f"strike_{kind}_{side}{count}_{round(fall * 1e12)}ps", (f"model_strike_{side}.sp", dut), fixed | {"i0": f"{peak:.6g}"})
         found = spice.measures(text, ["flag_before", "flag_after"])
         vdd = bench.vdd()
         if found["flag_before"] > vdd / 2:

@@ -1,0 +1,176 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ebedge import fit, model, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMP = 27.0
+VT = fit.thermal_voltage(TEMP)
+CODE = 9
+IDLE = 0.019
+
+KNOWN = {
+    "i_base": 6.5e-6, "i_unit": 0.45e-6, "n_comparator": 1.45, "i_load": 6.3e-6, "v_return": 0.05,
+    "i_sink": 5e-14, "n_sink": 2.0, "c_decision": 4e-15, "tau_flag": 0.8e-9,
+}
+
+
+def known():
+    params = dict(KNOWN)
+    params["return_ratio"] = fit.balance(params, IDLE, CODE, VT)
+    return params
+
+
+def ramp(code, params):
+    corners = ((0.0, IDLE), (5e-9, IDLE), (305e-9, IDLE + 0.3), (1.0, IDLE))
+    run = fit.Run(corners, code, None, 310e-9)
+    return run._replace(flag_time=fit.trip_time(run, VT, params))
+
+
+def step(height, params):
+    corners = ((0.0, IDLE), (5e-9, IDLE), (5.02e-9, height), (30e-9, height))
+    run = fit.Run(corners, CODE, None, 30e-9)
+    return run._replace(flag_time=fit.trip_time(run, VT, params))
+
+
+def pulse(fall, params):
+    """The pulse at the least height that the model with params detects."""
+    def corners(height):
+        return ((0.0, IDLE), (5e-9, IDLE), (5.05e-9, height), (5.05e-9 + fall, IDLE))
+    low, high = IDLE, IDLE + 0.3
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if fit.pulse_margin(fit.Run(corners(middle), CODE, None, 20e-9 + fall), VT, params) >= 1:
+            high = middle
+        else:
+            low = middle
+    return fit.Run(corners(high), CODE, None, 20e-9 + fall)
+
+
+def synthetic(params):
+    excursion = np.arange(-0.04, 0.03, 0.002)
+    current = fit.bulk_current(excursion, CODE, VT, params)
+    runs = [ramp(code, params) for code in (9, 16, 24, 31)] + [step(0.04 + above, params) for above in (0.0, 0.01, 0.03, 0.07, 0.15)]
+    pulses = [pulse(fall, params) for fall in (1e-9, 3e-9)]
+    return fit.Data(excursion, current, CODE, runs, pulses, IDLE)
+
+
+def test_fit_recovers_known_parameters():
+    params = known()
+    found, worst = fit.fit(synthetic(params), TEMP)
+    assert worst < 0.01
+    for name in ("n_comparator", "c_decision", "tau_flag", "return_ratio"):
+        assert found[name] == pytest.approx(params[name], rel=0.05), name
+    assert fit.threshold(CODE, VT, found) == pytest.approx(fit.threshold(CODE, VT, params), abs=0.3e-3)
+    assert found["i_load"] == pytest.approx(params["i_load"], rel=0.1)
+
+
+def test_threshold_known_answer():
+    params = known()
+    expected = 1.45 * VT * np.log((6.5e-6 + 9 * 0.45e-6) / 6.3e-6)
+    assert fit.threshold(CODE, VT, params) == pytest.approx(expected, rel=1e-9)
+    assert fit.threshold(16, VT, params) > fit.threshold(CODE, VT, params)
+
+
+def test_balance_puts_idle_at_zero_current():
+    params = known()
+    assert abs(fit.bulk_current(np.array([IDLE]), CODE, VT, params)[0]) < 1e-12
+    assert fit.bulk_current(np.array([IDLE + 0.01]), CODE, VT, params)[0] > 0
+
+
+def test_trip_time_slower_near_threshold_and_none_below():
+    params = known()
+    near, far = step(fit.threshold(CODE, VT, params) + 0.005, params), step(0.2, params)
+    assert near.flag_time > far.flag_time > 5e-9
+    below = fit.Run(((0.0, IDLE), (5e-9, IDLE), (5.02e-9, IDLE), (30e-9, IDLE)), CODE, None, 30e-9)
+    assert fit.trip_time(below, VT, params) is None
+
+
+def test_fit_rejects_garbled_sweep():
+    data = synthetic(known())
+    garbled = data._replace(current=np.where(np.arange(len(data.current)) == 3, np.nan, data.current))
+    with pytest.raises(ValueError):
+        fit.fit(garbled, TEMP)
+    with pytest.raises(ValueError):
+        fit.fit(data._replace(current=data.current[:-1]), TEMP)
+    with pytest.raises(ValueError):
+        fit.fit(data._replace(runs=[run for run in data.runs if run.code == CODE]), TEMP)
+
+
+def test_idle_excursion_and_missing_crossing():
+    excursion = np.linspace(-0.04, 0.1, 71)
+    current = 1e-3 * (excursion - 0.021)
+    assert model.idle_excursion(excursion, current) == pytest.approx(0.021, abs=1e-6)
+    with pytest.raises(spice.SimulationError):
+        model.idle_excursion(excursion, np.abs(current) + 1e-9)
+
+
+def test_flag_time_reads_table(tmp_path):
+    time = np.linspace(0, 20e-9, 201)
+    flag = np.where(time > 12e-9, 1.8, 0.0)
+    path = tmp_path / "flag.txt"
+    np.savetxt(path, np.column_stack([time, flag]))
+    assert model.flag_time(path, 5e-9, 1.8) == pytest.approx(12e-9, abs=0.11e-9)
+    assert model.flag_time(path, 15e-9, 1.8) == "high"
+    (tmp_path / "garbled.txt").write_text("0 0\nnot numbers\n")
+    with pytest.raises(spice.SimulationError):
+        model.flag_time(tmp_path / "garbled.txt", 5e-9, 1.8)
+    with pytest.raises(spice.SimulationError):
+        model.flag_time(tmp_path / "missing.txt", 5e-9, 1.8)
+
+
+def test_error_and_worst_side():
+    assert model.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert model.error_pct(80.0, 100.0) == pytest.approx(20.0)
+    assert model.worst_error({"n": 3.0, "p": 12.0}) == 12.0
+    assert model.worst_error({"n": 12.0, "p": 3.0}) == 12.0
+    with pytest.raises(ValueError):
+        model.worst_error({"n": 3.0})
+
+
+def test_model_threshold_on_known_detector():
+    low, high = model.model_threshold(lambda peak: peak >= 233e-6)
+    assert low < 233e-6 <= high
+    assert (high - low) / high < 0.01
+    assert model.model_threshold(lambda peak: False) == (model.GRID[-1], None)
+    with pytest.raises(spice.SimulationError):
+        model.model_threshold(lambda peak: True)
+
+
+def test_transistor_threshold_around_guess():
+    for true, guess in ((225e-6, 233e-6), (664e-6, 550e-6), (300e-6, 200e-6)):
+        low, high = model.transistor_threshold(lambda peak: peak >= true, guess)
+        assert low < true <= high
+        assert (high - low) / true < 0.02
+    assert model.transistor_threshold(lambda peak: False, 2e-3)[1] is None
+
+
+@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
+def test_compiled_model_operating_point(tmp_path):
+    osdi = tmp_path / "ebedge_bics.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "ebedge_bics.va"), "-o", str(osdi)], check=True, capture_output=True)
+    # at zero excursion only the comparator's code current flows, out of the bulk pin
+    deck = tmp_path / "op.sp"
+    deck.write_text(f"""ebedge model operating point
+.model bics_n ebedge_bics polarity=1 code=9 i_base=2u i_unit=0.5u i_sink=1e-15
+ibn ibias 0 1u
+vdd vdd 0 1.8
+vexc bulk 0 0
+ndut bulk ibias flag vdd 0 bics_n
+.control
+pre_osdi {osdi}
+op
+let bulk_current = i(vexc)
+let flag_level = v(flag)
+print bulk_current flag_level
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    found = spice.values(done.stdout)
+    assert found["bulk_current"] == pytest.approx(6.5e-6, rel=1e-3)
+    assert abs(found["flag_level"]) < 0.01
