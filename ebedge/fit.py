@@ -20,7 +20,7 @@ LATCH_GAIN = 4.0
 TAU_LATCH = 20e-12
 PULSE_TOLERANCE = 0.01
 TIME_TOLERANCE = 0.05
-# the block runs clear the latch 3 ns before they move the excursion
+# the fit integrates from this long before the excursion moves, after the model's clear has faded
 SETTLE = 3e-9
 
 # fitted parameters, each with its starting value and the factor the fit may move it by

@@ -10,8 +10,8 @@ from . import bench, calibrate, fit, rig, search, signals, spice
 
 SIDES = "np"
 RAMP_CODES = (4, 8, 16, 24, 31)
-RAMP_START, RAMP_TIME, RAMP_SPAN = 5e-9, 300e-9, 0.3
-STEP_START, STEP_RISE, STEP_END = 5e-9, 20e-12, 30e-9
+RAMP_START, RAMP_TIME, RAMP_SPAN = 6e-9, 300e-9, 0.3
+STEP_START, STEP_RISE, STEP_END = 6e-9, 20e-12, 31e-9
 STEP_ABOVE = (0.01, 0.02, 0.04, 0.08, 0.16)
 # pulses of the excursion shaped like a strike's: 50 ps up, a linear fall back to idle over each
 # of these times, bisected for the least height that FLAG rises to; the P-sensor's well holds a

@@ -1,0 +1,158 @@
+Sensor model
+============
+
+``model/ebedge_bics.va`` describes either sensor in continuous time, with ports
+``bulk ibias flag vdd vss`` and the DAC code as a parameter. ``polarity`` selects the N-sensor (1)
+or the P-sensor (-1). Every equation is written in the excursion v of the bulk node from the
+sensor's own rail, BULK above VSS for the N-sensor and BULK below VDD for the P-sensor, so one
+set of equations serves both. The model has no events. It compiles under OpenVAF into
+``build/model/ebedge_bics.osdi`` (``make model``, part of ``make all``), and
+``signoff/ebedge.toml`` loads it into every simulation.
+
+Equations
+---------
+
+The bias current sets the scale s of every current in the model. IBIAS is loaded by a plain
+resistor ``r_bias`` to the rail, and s is the current in it over ``ibias_nominal``.
+
+The comparator's current falls exponentially with the excursion, as a common-gate device in weak
+inversion with its source on the bulk node does, and its value at zero excursion grows linearly
+with the code:
+
+.. math::
+
+   i_{cmp} = s\,(i_{base} + code \cdot i_{unit})\,e^{-v / (n_{cmp} V_T)}
+
+The bulk node balances the strike current that enters at the port against its capacitance, the
+sink, the return and the comparator:
+
+.. math::
+
+   c_{well}\,\frac{dv}{dt} = i_{strike} - i_{sink}\left(e^{v/(n_{sink} V_T)} - 1\right)
+   - r_{ret}\, s\,(i_{base} + code \cdot i_{unit})\left(1 - e^{-v/v_{ret}}\right) + i_{cmp}
+
+The return carries the comparator's idle current back out of the well. It shares the
+comparator's gate in both sensors, so it scales with the same code current, and its small-signal
+conductance at the rail is r_ret s (i_base + code i_unit) / v_ret.
+
+The decision node integrates the difference between its fixed load and the comparator's current.
+It is clamped softly at 0 and at ``v_top`` by a conductance ``g_clamp`` with a knee of
+``w_clamp``:
+
+.. math::
+
+   c_{dec}\,\frac{dv_{dec}}{dt} = s\,i_{load} - i_{cmp} + i_{clamp}(v_{dec})
+
+The latch state u is a bistable with stable points at 0 (cleared) and 1 (set). Its set drive
+rises as a tanh of width ``w_trip`` when the decision node passes ``v_trip``. FLAG follows the
+latch through a first-order lag ``tau_flag``, which stands for the trip stage and the flag
+driver of the transistors:
+
+.. math::
+
+   \tau_{latch}\,\frac{du}{dt} = \frac{1}{2}\left(\frac{\tanh(g(u - \tfrac12))}{\tanh(g/2)} + 1\right) - u
+   + set\,(1 - u) - clear\,u
+
+The model has no CLR pin. A clear term of 4 exp(-t / ``t_power_on``) makes the cleared latch the
+only operating point and has faded within about 2 ns, before any bench moves the excursion.
+
+Parameters
+----------
+
+The fitted parameters come from block runs of the sensor alone at the corner, with the code the
+corner's calibration gave and the bias from the bench's ideal 1 uA source. The code and the clear
+reach the sensor through kit buffers, and FLAG drives a dfxtp_1 D input, as in every other bench.
+In the block runs a source holds BULK (``benches/model_block_n.sp``, ``benches/model_block_p.sp``).
+
+================ ====== ========================================================================
+Parameter        Unit   Block run that sets it
+================ ====== ========================================================================
+c_well           F      bulk admittance at 100 MHz (``.ac``) at the idle excursion
+i_sink, n_sink   A, -   static bulk I-V (``.dc`` of the excursion, -40 to 250 mV) up to the
+                        calibrated code's trip level
+v_return         V      same I-V. The return ratio r_ret follows from it, so that the model's bulk
+                        current is zero at the measured idle excursion
+i_base, i_unit   A      slow ramps of the excursion (1 mV/ns) at codes 4, 8, 16, 24, 31 and the
+                        calibrated code, with the I-V for the absolute scale
+n_comparator     -      the same ramps, the steps and the pulses
+i_load           A      the same ramps with the I-V
+c_decision       F      steps of the excursion (20 ps rise, 10 to 160 mV above the ramp's trip
+                        level) and pulses (50 ps rise, linear fall back to idle over 1 and 3 ns on
+                        the N side, 3 and 10 ns on the P side, each bisected for the least height
+                        that sets the latch)
+tau_flag         s      the steps
+ibias_nominal    A      1 uA, the bench bias of every block run, not fitted
+r_bias           ohm    500 kohm, not fitted (only the current in it counts)
+v_trip, v_top    V      0.5 and 1.0, fixed. Only c_decision x v_trip is fitted
+w_trip, w_clamp  V      10 and 5 mV, fixed
+g_clamp          S      10 mS, fixed, so the clamped node sits within 1 mV of 0 at idle
+latch_gain       -      4, fixed
+tau_latch        s      20 ps, fixed, well under tau_flag
+t_power_on       s      0.2 ns, fixed
+r_flag           ohm    1 kohm, fixed
+================ ====== ========================================================================
+
+A code whose ramp finds FLAG already high at idle is left out of the fit. The code law is linear,
+so a DAC whose units are not binary weighted is represented only on average.
+
+Fit
+---
+
+``ebedge/fit.py`` evaluates the same equations with the decision node clamped hard at 0 and the
+latch taken as a fixed delay after the trip, and fits the ten parameters with
+``scipy.optimize.least_squares`` to three groups of residuals at once: the static bulk current
+(1 % of its largest value), the FLAG times of the ramps and steps (5 % of the time from the start
+of the movement, plus 20 ps), and for each pulse the largest charge on the decision node over the
+charge that trips it, which must be 1 at the least detected height (within 1 %). The model must
+also be quiet at the idle excursion, as the calibrated sensor is. Nothing is typed in or kept
+between runs. Every corner's bench runs its own blocks and its own fit.
+
+The pulses carry the most weight on purpose. The calibrated code leaves the sensor only about
+1 mV below its static threshold at idle (N side, tt), so the least detected strike is decided by
+the tail of the well's recovery, where the comparator is barely below its load for a
+nanosecond or more. The steps alone fix the delay at large overdrive and miss that regime
+(the failure note Model fitted to steps alone). With the pulses the ramps' FLAG times are
+matched only to within 30 % on the N side, which the bench prints as ``fit_error_pct``.
+
+Comparison with the transistors
+-------------------------------
+
+The model bench (``signoff sim signoff/ebedge.toml model``) calibrates the whole circuit with its
+logic, runs the block runs of both sensors at the calibrated codes, fits, and then strikes the
+protected register held with its clock low. Bit 3's slave node a_1059_315 is struck behind 2 kohm
+of well, as in the block latency bench, with tr 5 ps and tf 30 ps, 4 ns after a clear
+(``benches/model_strike_n.sp`` and ``benches/model_strike_p.sp``). The transistor sensor and the
+model sit in the same place on the same register, so both see the same strike, the same well
+junctions and the same FLAG load. The other well is held at its rail. The model's least detected
+I0 is found on an octave grid from 12.5 uA to 3.2 mA and seven bisections. The transistors are
+bracketed by 1/1.2 and 1.2 times the model's answer, widened where that does not hold, and bisected
+five times. Each side reports the upper end of its bracket.
+
+At tt the model agrees within 3.0 % on the N side and 2.7 % on the P side. The figures come from
+``signoff sim signoff/ebedge.toml model --corner tt`` on revision 4d9af23, with the N-sensor from
+its extracted layout and the P-sensor from its schematic.
+
+=========================== ========= =========
+Figure                      N side    P side
+=========================== ========= =========
+calibrated code             9         9
+idle excursion (mV)         19.24     24.19
+ramp trip level (mV)        26.46     51.00
+c_well (fF)                 58.4      112.4
+least detected I0, model    232.8 uA  643.8 uA
+least detected I0,          226.0 uA  661.9 uA
+transistors
+difference                  3.0 %     2.7 %
+=========================== ========= =========
+
+model_error_pct is the worse side, 3.0 %. The run took 5.9 CPU minutes, about 5 of them in the
+calibration. The other corners have not been run with the model bench.
+
+Detection map
+-------------
+
+``make map`` runs the ``model_map`` bench at every corner. It calibrates and fits as the model
+bench does, with the same code, and then strikes the model over the specification's grid, I0
+from 150 to 650 uA and tf from 10 to 60 ps in 11 steps each, on both sides. It writes
+``model_map.csv`` (``side,tf_ps,i0_ua,detected``) in its run folder, from which the datasheet's
+detection map is drawn.
