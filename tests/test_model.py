@@ -174,3 +174,14 @@ print bulk_current flag_level
     found = spice.values(done.stdout)
     assert found["bulk_current"] == pytest.approx(6.5e-6, rel=1e-3)
     assert abs(found["flag_level"]) < 0.01
+
+
+def test_map_file(tmp_path):
+    from ebedge import model_map
+    path = tmp_path / "model_map.csv"
+    model_map.write(path, [("n", 30e-12, 350e-6, True), ("p", 10e-12, 150e-6, False)])
+    lines = path.read_text().splitlines()
+    assert lines == ["side,tf_ps,i0_ua,detected", "n,30,350,1", "p,10,150,0"]
+    assert len(model_map.PEAKS) >= 11 and len(model_map.FALLS) >= 11
+    assert model_map.PEAKS[0] == pytest.approx(150e-6) and model_map.PEAKS[-1] == pytest.approx(650e-6)
+    assert model_map.FALLS[0] == pytest.approx(10e-12) and model_map.FALLS[-1] == pytest.approx(60e-12)
