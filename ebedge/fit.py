@@ -19,6 +19,7 @@ V_TRIP = 0.5
 LATCH_GAIN = 4.0
 TAU_LATCH = 20e-12
 PULSE_TOLERANCE = 0.01
+CURRENT_TOLERANCE, CURRENT_FLOOR = 0.02, 20e-9
 TIME_TOLERANCE = 0.05
 # the fit integrates from this long before the excursion moves, after the model's clear has faded
 SETTLE = 3e-9
@@ -133,8 +134,8 @@ def unpack(values, names, data, vt):
 
 def residuals(values, names, data, vt):
     p = unpack(values, names, data, vt)
-    scale = max(np.max(np.abs(data.current)), 1e-9)
-    static = (bulk_current(data.excursion, data.code, vt, p) - data.current) / (0.01 * scale)
+    # near idle the currents are small and decide the well's tail, so each point counts relative to itself
+    static = (bulk_current(data.excursion, data.code, vt, p) - data.current) / (CURRENT_TOLERANCE * np.abs(data.current) + CURRENT_FLOOR)
     timed = []
     for run in data.runs:
         found = trip_time(run, vt, p)

@@ -13,11 +13,14 @@ RAMP_CODES = (4, 8, 16, 24, 31)
 RAMP_START, RAMP_TIME, RAMP_SPAN = 6e-9, 300e-9, 0.3
 STEP_START, STEP_RISE, STEP_END = 6e-9, 20e-12, 31e-9
 STEP_ABOVE = (0.01, 0.02, 0.04, 0.08, 0.16)
-# pulses of the excursion shaped like a strike's: 50 ps up, a linear fall back to idle over each
-# of these times, bisected for the least height that FLAG rises to; the P-sensor's well holds a
-# strike's excursion about three times longer than the N-sensor's, and its decision is slower
-PULSE_FALLS = {"n": (1e-9, 3e-9), "p": (3e-9, 10e-9)}
+# pulses of the excursion, 50 ps up and then back to idle, each bisected for the least height that
+# FLAG rises to: a linear fall over the given time, or an exponential fall with the given time
+# constant. The P-sensor's well holds a strike's excursion about three times longer than the
+# N-sensor's, and its decision is slower.
+PULSES = {"n": (("linear", 1e-9), ("linear", 3e-9), ("exponential", 0.4e-9), ("exponential", 1.2e-9)),
+          "p": (("linear", 3e-9), ("linear", 10e-9), ("exponential", 2e-9), ("exponential", 6e-9))}
 PULSE_RISE, PULSE_AFTER, PULSE_RANGE, PULSE_STEPS = 50e-12, 10e-9, 0.3, 6
+PULSE_POINTS = (0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8)
 SWEEP = (-0.04, 0.25, 0.002)
 AC_FREQUENCY = 100e6
 
@@ -128,34 +131,43 @@ def steps(folder, side, code, idle, tripped, vdd):
     return runs
 
 
-def pulse_end(fall):
-    return STEP_START + PULSE_RISE + fall + PULSE_AFTER
+def pulse_corners(idle, height, shape, time):
+    """(time, excursion) corners of a pulse: a rise, then a linear or exponential fall back to idle."""
+    top = STEP_START + PULSE_RISE
+    if shape == "linear":
+        return ((0.0, idle), (STEP_START, idle), (top, height), (top + time, idle))
+    tail = [(top + point * time, idle + (height - idle) * np.exp(-point)) for point in PULSE_POINTS]
+    return ((0.0, idle), (STEP_START, idle), (top, height), *tail, (top + PULSE_POINTS[-1] * time + 1e-9, idle))
+
+
+def pulse_end(shape, time):
+    return pulse_corners(0.0, 0.0, shape, time)[-1][0] + PULSE_AFTER
 
 
 def pulses(folder, side, code, idle, tripped, vdd):
-    """One fit.Run a fall time: the pulse at the least height (found to PULSE_STEPS bisections) that FLAG rose to."""
+    """One fit.Run a pulse shape: the pulse at the least height (found to PULSE_STEPS bisections) that FLAG rose to."""
     count, found = 0, []
 
-    def detected(height, fall):
+    def detected(height, shape, time):
         nonlocal count
         count += 1
         name = f"pulse_{side}{count}"
-        params = bits(code) | {"vidle": idle, "vend": height, "tstart": STEP_START, "trise": PULSE_RISE, "tfall": fall}
+        pwl = " ".join(f"{at:.6g} {volts:.6g}" for at, volts in pulse_corners(idle, height, shape, time))
+        params = bits(code) | {"vidle": idle, "vend": height, "tstart": STEP_START, "trise": PULSE_RISE}
         rig.run(folder, name, (f"model_block_{side}.sp", f"model_sensor_{side}.sp"), params,
-                control([f"tran 5p {pulse_end(fall):g} 0 20p", f"wrdata {name}.txt v(flag)"]))
+                control([f"alter @vexc[pwl] = [ {pwl} ]", f"tran 5p {pulse_end(shape, time):g} 0 20p", f"wrdata {name}.txt v(flag)"]))
         flag = flag_time(folder / f"{name}.txt", STEP_START, vdd)
         if flag == "high":
             raise spice.SimulationError(f"{side} side: FLAG high before the pulse at code {code}")
         return flag is not None
 
-    for fall in PULSE_FALLS[side]:
+    for shape, time in PULSES[side]:
         try:
-            low, high = search.threshold(lambda height: detected(height, fall), tripped, tripped + PULSE_RANGE, PULSE_STEPS)
+            low, high = search.threshold(lambda height: detected(height, shape, time), tripped, tripped + PULSE_RANGE, PULSE_STEPS)
         except search.Unbracketed as error:
-            raise spice.SimulationError(f"{side} side: pulses of {fall * 1e9:g} ns fall are not bracketed between the trip level and "
+            raise spice.SimulationError(f"{side} side: {shape} pulses of {time * 1e9:g} ns are not bracketed between the trip level and "
                                         f"{PULSE_RANGE * 1e3:g} mV above it ({error})") from None
-        corners = ((0.0, idle), (STEP_START, idle), (STEP_START + PULSE_RISE, high), (STEP_START + PULSE_RISE + fall, idle))
-        found.append(fit.Run(corners, code, None, pulse_end(fall)))
+        found.append(fit.Run(pulse_corners(idle, high, shape, time), code, None, pulse_end(shape, time)))
     return found
 
 
