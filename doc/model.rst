@@ -77,9 +77,10 @@ i_base, i_unit   A      slow ramps of the excursion (1 mV/ns) at codes 4, 8, 16,
 n_comparator     -      the same ramps, the steps and the pulses
 i_load           A      the same ramps with the I-V
 c_decision       F      steps of the excursion (20 ps rise, 10 to 160 mV above the ramp's trip
-                        level) and pulses (50 ps rise, linear fall back to idle over 1 and 3 ns on
-                        the N side, 3 and 10 ns on the P side, each bisected for the least height
-                        that sets the latch)
+                        level) and pulses (50 ps rise, then a fall back to idle, each bisected
+                        for the least height that sets the latch: linear over 1 and 3 ns and
+                        exponential with 0.4 and 1.2 ns on the N side, linear over 3 and 10 ns
+                        and exponential with 2 and 6 ns on the P side)
 tau_flag         s      the steps
 ibias_nominal    A      1 uA, the bench bias of every block run, not fitted
 r_bias           ohm    500 kohm, not fitted (only the current in it counts)
@@ -101,7 +102,8 @@ Fit
 ``ebedge/fit.py`` evaluates the same equations with the decision node clamped hard at 0 and the
 latch taken as a fixed delay after the trip, and fits the ten parameters with
 ``scipy.optimize.least_squares`` to three groups of residuals at once: the static bulk current
-(1 % of its largest value), the FLAG times of the ramps and steps (5 % of the time from the start
+(2 % of each point's own current plus 20 nA, because the small currents near idle decide how the
+well recovers), the FLAG times of the ramps and steps (5 % of the time from the start
 of the movement, plus 20 ps), and for each pulse the largest charge on the decision node over the
 charge that trips it, which must be 1 at the least detected height (within 1 %). The model must
 also be quiet at the idle excursion, as the calibrated sensor is. Nothing is typed in or kept
@@ -112,7 +114,7 @@ The pulses carry the most weight on purpose. The calibrated code leaves the sens
 the tail of the well's recovery, where the comparator is barely below its load for a
 nanosecond or more. The steps alone fix the delay at large overdrive and miss that regime
 (the failure note Model fitted to steps alone). With the pulses the ramps' FLAG times are
-matched only to within 30 % on the N side, which the bench prints as ``fit_error_pct``.
+matched only to within 23 % (N) and 18 % (P) at tt, which the bench prints as ``fit_error_pct``.
 
 Comparison with the transistors
 -------------------------------
@@ -128,25 +130,33 @@ I0 is found on an octave grid from 12.5 uA to 3.2 mA and seven bisections. The t
 bracketed by 1/1.2 and 1.2 times the model's answer, widened where that does not hold, and bisected
 five times. Each side reports the upper end of its bracket.
 
-At tt the model agrees within 3.0 % on the N side and 2.7 % on the P side. The figures come from
-``signoff sim signoff/ebedge.toml model --corner tt`` on revision 4d9af23, with the N-sensor from
-its extracted layout and the P-sensor from its schematic.
+The figures below come from ``signoff sim signoff/ebedge.toml model`` at tt and at ss_cold on
+revision 85db780, with the N-sensor from its extracted layout and the P-sensor from its
+schematic. The model meets the specification's 10 % at tt, narrowly, and misses it at ss_cold
+on the N side. The other three corners have not been run with the model bench.
 
-=========================== ========= =========
-Figure                      N side    P side
-=========================== ========= =========
-calibrated code             9         9
-idle excursion (mV)         19.24     24.19
-ramp trip level (mV)        26.46     51.00
-c_well (fF)                 58.4      112.4
-least detected I0, model    232.8 uA  643.8 uA
-least detected I0,          226.0 uA  661.9 uA
+=========================== ============ ============ ============ ============
+Figure                      tt, N        tt, P        ss_cold, N   ss_cold, P
+=========================== ============ ============ ============ ============
+calibrated code             9            9            16           16
+idle excursion (mV)         19.24        24.19        17.45        26.33
+ramp trip level (mV)        26.46        51.00        35.88        43.82
+c_well (fF)                 58.4         112.4        75.1         121.4
+least detected I0, model    242.2 uA     596.9 uA     671.9 uA     440.6 uA
+least detected I0,          229.6 uA     661.5 uA     598.4 uA     478.3 uA
 transistors
-difference                  3.0 %     2.7 %
-=========================== ========= =========
+difference                  5.5 %        9.8 %        12.3 %       7.9 %
+=========================== ============ ============ ============ ============
 
-model_error_pct is the worse side, 3.0 %. The run took 5.9 CPU minutes, about 5 of them in the
-calibration. The other corners have not been run with the model bench.
+model_error_pct is the worse side: 9.8 % at tt and 12.3 % at ss_cold. The tt run took 7.3 CPU
+minutes, about 5 of them in the calibration.
+
+Several parameters end on the bounds of the fit at tt: n_comparator on the N side (7.5, its
+upper bound), and i_base and n_sink on the P side (their lower bounds). The fit then trades the
+exponential law for an almost linear one, which the pulses favour. The agreement also moved with
+the shape of the pulses and with the time from the clear to the excursion by more than the
+margin that is left at tt (the failure note Model agreement and the shape of the fitted pulses),
+so the figure is not yet robust.
 
 Detection map
 -------------
