@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Bulk built-in current sensor, continuous time. The excursion v is taken from the sensor's own
-// rail (BULK above VSS for the N-sensor, below VDD for the P-sensor), so one set of equations
-// serves both. The parameter defaults are round figures; every value the benches use is fitted.
+// The excursion v is taken from the sensor's own rail (BULK above VSS for the N-sensor, below
+// VDD for the P-sensor), so one set of equations serves both. Defaults of fitted parameters are
+// round starting figures only.
 module ebedge_bics(bulk, ibias, flag, vdd, vss);
     inout bulk, ibias, flag, vdd, vss;
     electrical bulk, ibias, flag, vdd, vss;
@@ -21,17 +21,17 @@ module ebedge_bics(bulk, ibias, flag, vdd, vss);
     parameter real c_well = 50e-15 from (0:inf);               // F, bulk port capacitance, bulk ac run
     parameter real i_sink = 1e-12 from (0:inf);                // A, sink saturation current, bulk dc sweep
     parameter real n_sink = 1.5 from (0:inf);                  // sink ideality, bulk dc sweep
-    parameter real return_ratio = 2 from [0:inf);              // return over comparator current, bulk dc sweep
+    parameter real return_ratio = 2 from [0:inf);              // return over comparator current, idle of the bulk dc sweep
     parameter real v_return = 30e-3 from (0:inf);              // V, return saturation voltage, bulk dc sweep
 
     // comparator and DAC
     parameter real i_base = 2e-6 from [0:inf);                 // A, comparator current at code 0 and v = 0, threshold ramps
     parameter real i_unit = 0.4e-6 from (0:inf);               // A, comparator current per code, threshold ramps
-    parameter real n_comparator = 1.4 from (0:inf);            // comparator slope factor, threshold ramps
+    parameter real n_comparator = 1.4 from (0:inf);            // comparator slope factor, threshold ramps, steps and pulses
     parameter real i_load = 6e-6 from (0:inf);                 // A, decision node load, threshold ramps with the dc sweep
 
     // decision node and latch
-    parameter real c_decision = 10e-15 from (0:inf);           // F, decision node, step runs
+    parameter real c_decision = 10e-15 from (0:inf);           // F, decision node, step runs and pulses
     parameter real tau_flag = 1e-9 from (0:inf);               // s, trip stage and flag driver lag, step runs
     parameter real v_trip = 0.5 from (0:inf);                  // V, decision swing from its clamp to the latch's set, fixed
     parameter real v_top = 1.0 from (0:inf);                   // V, upper clamp of the decision node, fixed
