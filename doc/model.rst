@@ -130,25 +130,26 @@ I0 is found on an octave grid from 12.5 uA to 3.2 mA and seven bisections. The t
 bracketed by 1/1.2 and 1.2 times the model's answer, widened where that does not hold, and bisected
 five times. Each side reports the upper end of its bracket.
 
-The figures below come from ``signoff sim signoff/ebedge.toml model`` at tt and at ss_cold on
-revision 85db780, with the N-sensor from its extracted layout and the P-sensor from its
-schematic. The model meets the specification's 10 % at tt, narrowly, and misses it at ss_cold
-on the N side. The other three corners have not been run with the model bench.
+The figures below come from ``signoff sim signoff/ebedge.toml model`` at each corner, with the
+N-sensor from its extracted layout and the P-sensor from its schematic, on revision 85db780 (tt,
+ss_cold, ff_hot) and on the next revision, which changes only comments of the model (ss_hot,
+ff_cold). I0 is the least detected strike in uA. The model meets the specification's 10 % at tt
+and ss_hot and misses it at ss_cold, ff_cold and ff_hot.
 
-=========================== ============ ============ ============ ============
-Figure                      tt, N        tt, P        ss_cold, N   ss_cold, P
-=========================== ============ ============ ============ ============
-calibrated code             9            9            16           16
-idle excursion (mV)         19.24        24.19        17.45        26.33
-ramp trip level (mV)        26.46        51.00        35.88        43.82
-c_well (fF)                 58.4         112.4        75.1         121.4
-least detected I0, model    242.2 uA     596.9 uA     671.9 uA     440.6 uA
-least detected I0,          229.6 uA     661.5 uA     598.4 uA     478.3 uA
-transistors
-difference                  5.5 %        9.8 %        12.3 %       7.9 %
-=========================== ============ ============ ============ ============
+========= ======== ============== ============== ====== ============== ============== ====== ===========
+Corner    Codes    N model        N transistors  N (%)  P model        P transistors  P (%)  model_error
+          N, P                                                                              _pct
+========= ======== ============== ============== ====== ============== ============== ====== ===========
+tt        9, 9     242.2          229.6          5.5    596.9          661.5          9.8    9.8
+ss_hot    9, 7     382.8          371.6          3.0    762.5          836.4          8.8    8.8
+ss_cold   16, 16   671.9          598.4          12.3   440.6          478.3          7.9    12.3
+ff_cold   11, 10   221.9          190.0          16.8   403.1          456.0          11.6   16.8
+ff_hot    16, 5    234.4          224.9          4.2    765.6          857.3          10.7   10.7
+========= ======== ============== ============== ====== ============== ============== ====== ===========
 
-model_error_pct is the worse side: 9.8 % at tt and 12.3 % at ss_cold. The tt run took 7.3 CPU
+At tt the idle excursions are 19.24 mV (N) and 24.19 mV (P), the ramps' trip levels at the
+calibrated code 26.46 and 51.00 mV, and c_well 58.4 and 112.4 fF. The P model detects 8 to 12 %
+below the transistors at every corner, and the N model above them. A tt run takes 7.3 CPU
 minutes, about 5 of them in the calibration.
 
 Several parameters end on the bounds of the fit at tt: n_comparator on the N side (7.5, its
@@ -158,6 +159,16 @@ the shape of the pulses and with the time from the clear to the excursion by mor
 margin that is left at tt (the failure note Model agreement and the shape of the fitted pulses),
 so the figure is not yet robust.
 
+Planted fault
+-------------
+
+``tests/faults/psensor_replica_cap_on_bulk.patch`` ties the P-sensor's replica holding capacitor
+to BULK in place of VDD, so the comparator's gate follows the bulk excursion. The fitted threshold
+rises and the model no longer follows the transistors. On a patched copy of revision 85db780 the
+model bench at tt calibrated to codes 9 and 9 as before and gave 784.4 uA (model) against
+1031.9 uA (transistors) on the P side, a model_error_pct of 24.0 %. signoff can judge the fault
+only once model_agreement passes at every corner.
+
 Detection map
 -------------
 
@@ -165,4 +176,5 @@ Detection map
 bench does, with the same code, and then strikes the model over the specification's grid, I0
 from 150 to 650 uA and tf from 10 to 60 ps in 11 steps each, on both sides. It writes
 ``model_map.csv`` (``side,tf_ps,i0_ua,detected``) in its run folder, from which the datasheet's
-detection map is drawn.
+detection map is drawn. A model_map run at tt took 8.6 CPU minutes (development revision
+606ed67, whose fit differs from the one above).
