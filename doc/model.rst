@@ -100,7 +100,7 @@ Fit
 ---
 
 ``ebedge/fit.py`` evaluates the same equations with the decision node clamped hard at 0 and the
-latch taken as a fixed delay after the trip, and fits the ten parameters with
+latch taken as a fixed delay after the trip, and fits the nine parameters with
 ``scipy.optimize.least_squares`` to three groups of residuals at once: the static bulk current
 (2 % of each point's own current plus 20 nA, because the small currents near idle decide how the
 well recovers), the FLAG times of the ramps and steps (5 % of the time from the start
@@ -122,7 +122,7 @@ Comparison with the transistors
 The model bench (``signoff sim signoff/ebedge.toml model``) calibrates the whole circuit with its
 logic, runs the block runs of both sensors at the calibrated codes, fits, and then strikes the
 protected register held with its clock low. Bit 3's slave node a_1059_315 is struck behind 2 kohm
-of well, as in the block latency bench, with tr 5 ps and tf 30 ps, 4 ns after a clear
+of well, as in the block latency bench, with tr 5 ps and tf 30 ps, 5.8 ns after a clear
 (``benches/model_strike_n.sp`` and ``benches/model_strike_p.sp``). The transistor sensor and the
 model sit in the same place on the same register, so both see the same strike, the same well
 junctions and the same FLAG load. The other well is held at its rail. The model's least detected
@@ -148,7 +148,7 @@ ff_hot    16, 5    234.4          224.9          4.2    765.6          857.3    
 ========= ======== ============== ============== ====== ============== ============== ====== ===========
 
 At tt the idle excursions are 19.24 mV (N) and 24.19 mV (P), the ramps' trip levels at the
-calibrated code 26.46 and 51.00 mV, and c_well 58.4 and 112.4 fF. The P model detects 8 to 12 %
+calibrated code 26.46 and 51.00 mV, and c_well 58.4 and 112.4 fF. The P model detects 7.9 to 11.6 %
 below the transistors at every corner, and the N model above them. A tt run takes 7.3 CPU
 minutes, about 5 of them in the calibration.
 
@@ -176,5 +176,5 @@ Detection map
 bench does, with the same code, and then strikes the model over the specification's grid, I0
 from 150 to 650 uA and tf from 10 to 60 ps in 11 steps each, on both sides. It writes
 ``model_map.csv`` (``side,tf_ps,i0_ua,detected``) in its run folder, from which the datasheet's
-detection map is drawn. A model_map run at tt took 8.6 CPU minutes (development revision
-606ed67, whose fit differs from the one above).
+detection map is drawn. A development run of model_map at tt, made before the fit took its
+present form, took 8.6 CPU minutes.
