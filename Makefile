@@ -4,9 +4,9 @@ CORES ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all run check test logic signoff dac-sweep crossings layout layout-plot clean flow temp-sweep noise area
+.PHONY: all run check test logic signoff dac-sweep crossings layout layout-plot clean flow temp-sweep noise area model map
 
-all: build/ebedge_cal.vvp layout
+all: build/ebedge_cal.vvp layout model
 
 build/ebedge_cal.vvp: rtl/ebedge_cal_cosim.sv rtl/ebedge_cal.sv
 	mkdir -p build
@@ -44,6 +44,16 @@ crossings: all
 	  done; \
 	done
 
+model: build/model/ebedge_bics.osdi
+
+build/model/ebedge_bics.osdi: model/ebedge_bics.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+map: all
+	$(SIGNOFF) sim signoff/ebedge.toml model_map flip_map --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/map
+	$(PYTHON_EXE) plots/detection_map.py build/map doc/detection_map.png
+
 clean:
 	rm -rf build
 
@@ -52,7 +62,7 @@ flow:
 
 temp-sweep: all
 	$(SIGNOFF) sim signoff/ebedge.toml model --corner tt,ss_hot,ff_hot --at temp=-40,0,27,85,125 -j $(CORES) --out build/temp
-	python3 plots/threshold_temperature.py build/temp doc/threshold_temperature.png
+	$(PYTHON_EXE) plots/threshold_temperature.py build/temp doc/threshold_temperature.png
 
 noise: all
 	$(SIGNOFF) sim signoff/ebedge.toml noise --corner tt --out build/noise
