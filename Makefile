@@ -52,7 +52,7 @@ build/model/ebedge_bics.osdi: model/ebedge_bics.va
 
 map: all
 	$(SIGNOFF) sim signoff/ebedge.toml model_map flip_map --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/map
-	$(PYTHON_EXE) plots/detection_map.py build/map doc/detection_map.png
+	python3 plots/detection_map.py build/map doc/detection_map.png
 
 clean:
 	rm -rf build
@@ -62,7 +62,7 @@ flow:
 
 temp-sweep: all
 	$(SIGNOFF) sim signoff/ebedge.toml model --corner tt,ss_hot,ff_hot --at temp=-40,0,27,85,125 -j $(CORES) --out build/temp
-	$(PYTHON_EXE) plots/threshold_temperature.py build/temp doc/threshold_temperature.png
+	python3 plots/threshold_temperature.py build/temp doc/threshold_temperature.png
 
 noise: all
 	$(SIGNOFF) sim signoff/ebedge.toml noise --corner tt --out build/noise
