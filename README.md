@@ -152,9 +152,9 @@ figures of those development runs.
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, required), ngspice 45
-with XSPICE d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout, and the SKY130 PDK under
-`$PDK_ROOT`. Python 3 with
-numpy, scipy and pytest runs the measurements.
+with XSPICE d_cosim and OSDI, OpenVAF, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Python 3
+with numpy, scipy and pytest runs the measurements, and matplotlib draws the plots.
 
 | Command | What it does |
 |---|---|
@@ -164,6 +164,12 @@ numpy, scipy and pytest runs the measurements.
 | `make dac-sweep` | all 32 DAC codes of both sensors at tt, with the worst DNL in LSB |
 | `make layout` | draws the N-sensor into `build/layout/ebedge_nsensor.gds` and fails on a Magic DRC error |
 | `make layout-plot` | redraws `doc/nsensor_layout.png` from that GDS |
+| `make model` | compiles the Verilog-A model into `build/model/ebedge_bics.osdi` (part of `make all`) |
+| `make flow` | runs the calibration logic through the stock OpenROAD flow into `build/flow` |
+| `make map` | the model's detection map over I0 and tf at every corner, with the transistors' flip I0, drawn into `doc/detection_map.png` |
+| `make temp-sweep` | the model bench at tt, ss and ff from -40 to 125 C, drawn into `doc/threshold_temperature.png` |
+| `make noise` | the `.noise` estimate of both bulk nodes against one code of threshold, at tt |
+| `make area` | the device areas of both sensors and the P-sensor's layout area estimated from the N-sensor's |
 
 The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
 (false_flags bench at tt, sample 1, in an earlier sign-off run that keeps eight simulations
@@ -184,9 +190,12 @@ every failing item is on the list of open items, `signoff/pending`, which CI pri
 | `cells/ebedge_nsensor.sp`, `cells/ebedge_psensor.sp` | the two sensors, transistor level |
 | `cells/ebedge_pair.sp` | the pair's wiring with estimated wire loads |
 | `rtl/ebedge_cal.sv`, `rtl/ebedge_cal_cosim.sv` | calibration logic and its d_cosim wrapper |
+| `model/ebedge_bics.va` | the Verilog-A model of either sensor |
+| `flow/` | the OpenROAD flow of the calibration logic: script, `config.mk`, SDC and step scripts |
+| `plots/` | the scripts that draw the datasheet's detection map and threshold against temperature |
 | `benches/` | ngspice decks: register, logic interface, one deck a bench |
 | `ebedge/` | measurement code (Python) that the benches run |
 | `tests/` | pytest tests of the measurement code, the logic's testbenches in `tests/logic/` |
 | `layout/` | the N-sensor's Magic script and the plot script of its picture |
 | `signoff/` | sign-off configurations (whole circuit, drawn N-sensor), the specification's limits and the open items |
-| `doc/` | design review, design notes and failures met on the way |
+| `doc/` | the datasheet, design review, design notes, attempts and failures met on the way |
