@@ -13,14 +13,12 @@ RAMP_CODES = (4, 8, 16, 24, 31)
 RAMP_START, RAMP_TIME, RAMP_SPAN = 6e-9, 300e-9, 0.3
 STEP_START, STEP_RISE, STEP_END = 6e-9, 20e-12, 31e-9
 STEP_ABOVE = (0.01, 0.02, 0.04, 0.08, 0.16)
-# pulses of the excursion, 50 ps up and then back to idle, each bisected for the least height that
-# FLAG rises to: a linear fall over the given time, or an exponential fall with the given time
-# constant. The P-sensor's well holds a strike's excursion about three times longer than the
-# N-sensor's, and its decision is slower.
-PULSES = {"n": (("linear", 1e-9), ("linear", 3e-9), ("exponential", 0.4e-9), ("exponential", 1.2e-9)),
-          "p": (("linear", 3e-9), ("linear", 10e-9), ("exponential", 2e-9), ("exponential", 6e-9))}
-PULSE_RISE, PULSE_AFTER, PULSE_RANGE, PULSE_STEPS = 50e-12, 10e-9, 0.3, 6
-PULSE_POINTS = (0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8)
+# strikes of the free well, each bisected for the least I0 that FLAG rises to. The bulk node sits
+# on a plain capacitor, so the sensor's own sink, return and comparator shape the excursion as they
+# do in the protected logic's well.
+FREE_WELLS = (100e-15, 400e-15)
+FREE_FALL, FREE_AFTER, FREE_STEPS = 30e-12, 10e-9, 6
+FREE_LEAD = 1e-9
 SWEEP = (-0.04, 0.25, 0.002)
 AC_FREQUENCY = 100e6
 
@@ -131,43 +129,52 @@ def steps(folder, side, code, idle, tripped, vdd):
     return runs
 
 
-def pulse_corners(idle, height, shape, time):
-    """(time, excursion) corners of a pulse: a rise, then a linear or exponential fall back to idle."""
-    top = STEP_START + PULSE_RISE
-    if shape == "linear":
-        return ((0.0, idle), (STEP_START, idle), (top, height), (top + time, idle))
-    tail = [(top + point * time, idle + (height - idle) * np.exp(-point)) for point in PULSE_POINTS]
-    return ((0.0, idle), (STEP_START, idle), (top, height), *tail, (top + PULSE_POINTS[-1] * time + 1e-9, idle))
+def excursion_of(path, side, vdd):
+    """(time, excursion) of the bulk node from a wrdata table of v(bulk)."""
+    time, (bulk,) = spice.table(path, 1)
+    return time, (bulk if side == "n" else vdd - bulk)
 
 
-def pulse_end(shape, time):
-    return pulse_corners(0.0, 0.0, shape, time)[-1][0] + PULSE_AFTER
+def free_corners(time, excursion, strike):
+    """The excursion recorded around a free-well strike as forced corners for the fit, from
+    FREE_LEAD before the strike, with the idle level held back to time 0."""
+    keep = time >= strike - FREE_LEAD
+    if keep.sum() < 2:
+        raise spice.SimulationError(f"the free-well run holds no excursion after {(strike - FREE_LEAD) * 1e9:g} ns")
+    return ((0.0, float(excursion[keep][0])), *zip(time[keep].tolist(), excursion[keep].tolist()))
 
 
-def pulses(folder, side, code, idle, tripped, vdd):
-    """One fit.Run a pulse shape: the pulse at the least height (found to PULSE_STEPS bisections) that FLAG rose to."""
+def free_strikes(folder, side, code, vdd):
+    """One fit.Run a free-well capacitance: the excursion of the strike at the least I0 (found to
+    FREE_STEPS bisections) that FLAG rose to."""
     count, found = 0, []
 
-    def detected(height, shape, time):
+    def detected(peak, well):
         nonlocal count
         count += 1
-        name = f"pulse_{side}{count}"
-        pwl = " ".join(f"{at:.6g} {volts:.6g}" for at, volts in pulse_corners(idle, height, shape, time))
-        params = bits(code) | {"vidle": idle, "vend": height, "tstart": STEP_START, "trise": PULSE_RISE}
-        rig.run(folder, name, (f"model_block_{side}.sp", f"model_sensor_{side}.sp"), params,
-                control([f"alter @vexc[pwl] = [ {pwl} ]", f"tran 5p {pulse_end(shape, time):g} 0 20p", f"wrdata {name}.txt v(flag)"]))
-        flag = flag_time(folder / f"{name}.txt", STEP_START, vdd)
+        name = f"free_{side}{count}"
+        params = bits(code) | {"i0": f"{peak:.6g}", "tf": f"{FREE_FALL:.6g}", "tstrike": f"{STEP_START:g}", "cfree": f"{well:.6g}"}
+        lines = ["save v(flag) v(bulk)", f"tran 5p {STEP_START + FREE_AFTER:g} 0 20p",
+                 f"wrdata {name}_flag.txt v(flag)", f"wrdata {name}_bulk.txt v(bulk)"]
+        rig.run(folder, name, (f"model_free_{side}.sp", f"model_sensor_{side}.sp"), params,
+                "\n".join([".control", *lines, "quit", ".endc"]))
+        flag = flag_time(folder / f"{name}_flag.txt", STEP_START, vdd)
         if flag == "high":
-            raise spice.SimulationError(f"{side} side: FLAG high before the pulse at code {code}")
+            raise spice.SimulationError(f"{side} side: FLAG high before the free-well strike at code {code}")
+        files[peak] = folder / f"{name}_bulk.txt"
         return flag is not None
 
-    for shape, time in PULSES[side]:
+    for well in FREE_WELLS:
+        files = {}
         try:
-            low, high = search.threshold(lambda height: detected(height, shape, time), tripped, tripped + PULSE_RANGE, PULSE_STEPS)
+            low, high = search.bracket(lambda peak: detected(peak, well), GRID, START)
+            low, high = search.threshold(lambda peak: detected(peak, well), low, high, FREE_STEPS)
         except search.Unbracketed as error:
-            raise spice.SimulationError(f"{side} side: {shape} pulses of {time * 1e9:g} ns are not bracketed between the trip level and "
-                                        f"{PULSE_RANGE * 1e3:g} mV above it ({error})") from None
-        found.append(fit.Run(pulse_corners(idle, high, shape, time), code, None, pulse_end(shape, time)))
+            raise spice.SimulationError(f"{side} side: free-well strikes on {well * 1e15:g} fF are not bracketed "
+                                        f"between {GRID[0] * 1e6:g} uA and {GRID[-1] * 1e6:g} uA ({error})") from None
+        corners = free_corners(*excursion_of(files[high], side, vdd), STEP_START)
+        found.append(fit.Run(corners, code, None, STEP_START + FREE_AFTER))
+        bench.show(f"free_i0_{side}_{round(well * 1e15)}ff_ua", high * 1e6)
     return found
 
 
@@ -182,7 +189,7 @@ def fitted(folder, side, code, vdd, temp):
         raise spice.SimulationError(f"{side} side flags at idle at its calibrated code {code}")
     tripped = float(np.interp(at_code[0].flag_time, *np.array(at_code[0].corners).T))
     step_runs = steps(folder, side, code, idle, tripped, vdd)
-    pulse_runs = pulses(folder, side, code, idle, tripped, vdd)
+    pulse_runs = free_strikes(folder, side, code, vdd)
     # the I-V is fitted below the trip level, where the decision path leaves the bulk node alone
     quiet = excursion <= tripped
     data = fit.Data(excursion[quiet], current[quiet], code, ramp_runs + step_runs, pulse_runs, idle)

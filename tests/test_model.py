@@ -123,6 +123,46 @@ def test_flag_time_reads_table(tmp_path):
         model.flag_time(tmp_path / "missing.txt", 5e-9, 1.8)
 
 
+def test_excursion_of_each_side(tmp_path):
+    time = np.linspace(0, 10e-9, 11)
+    path = tmp_path / "bulk.txt"
+    np.savetxt(path, np.column_stack([time, 1.75 - 0.01 * time / 1e-9]))
+    _, n_side = model.excursion_of(path, "n", 1.8)
+    _, p_side = model.excursion_of(path, "p", 1.8)
+    assert n_side[0] == pytest.approx(1.75) and n_side[-1] == pytest.approx(1.65)
+    assert p_side[0] == pytest.approx(0.05) and p_side[-1] == pytest.approx(0.15)
+    (tmp_path / "garbled.txt").write_text("0 0\n1e-9 nan-ish\n")
+    with pytest.raises(spice.SimulationError):
+        model.excursion_of(tmp_path / "garbled.txt", "n", 1.8)
+    with pytest.raises(spice.SimulationError):
+        model.excursion_of(tmp_path / "missing.txt", "p", 1.8)
+
+
+def test_free_corners_start_before_strike():
+    time = np.linspace(0, 10e-9, 101)
+    excursion = 0.02 + 0.05 * (time >= 6e-9) * np.exp(-(time - 6e-9) / 1e-9)
+    corners = model.free_corners(time, excursion, 6e-9)
+    assert corners[0] == (0.0, pytest.approx(0.02))
+    assert corners[1][0] == pytest.approx(6e-9 - model.FREE_LEAD)
+    assert len(corners) == 1 + np.count_nonzero(time >= 6e-9 - model.FREE_LEAD - 1e-15)
+    assert max(volts for _, volts in corners) == pytest.approx(0.07)
+    with pytest.raises(spice.SimulationError):
+        model.free_corners(time, excursion, 20e-9)
+
+
+def test_free_strike_runs_as_pulses():
+    params = known()
+    time = np.linspace(0, 20e-9, 2001)
+    threshold = fit.threshold(CODE, VT, params)
+    def margin(height):
+        excursion = IDLE + (height - IDLE) * (time >= 6e-9) * np.exp(-np.clip(time - 6e-9, 0, None) / 1e-9)
+        return fit.pulse_margin(fit.Run(model.free_corners(time, excursion, 6e-9), CODE, None, 20e-9), VT, params)
+    # a recorded excursion that stays below the static threshold never trips, a large one does
+    assert margin(threshold - 1e-3) == pytest.approx(0.0, abs=1e-6)
+    assert margin(threshold + 0.1) > 1
+    assert margin(threshold + 0.1) > 2 * margin(threshold + 0.02)
+
+
 def test_error_and_worst_side():
     assert model.error_pct(110.0, 100.0) == pytest.approx(10.0)
     assert model.error_pct(80.0, 100.0) == pytest.approx(20.0)
