@@ -21,6 +21,9 @@ TAU_LATCH = 20e-12
 PULSE_TOLERANCE = 0.01
 CURRENT_TOLERANCE, CURRENT_FLOOR = 0.02, 20e-9
 TIME_TOLERANCE = 0.05
+# the comparator must exceed its load at idle by this fraction, so a fit pressed against the
+# threshold still leaves the model quiet
+QUIET_MARGIN = 1e-3
 # the fit integrates from this long before the excursion moves, after the model's clear has faded
 SETTLE = 3e-9
 
@@ -146,7 +149,7 @@ def residuals(values, names, data, vt):
     margins = [(pulse_margin(pulse, vt, p) - 1) / PULSE_TOLERANCE for pulse in data.pulses]
     # the model must be quiet at idle, as the calibrated sensor is
     quiet = np.log(comparator_current(data.idle, data.code, vt, p) / p["i_load"])
-    return np.concatenate([static, np.array(timed), np.array(margins), [min(quiet, 0.0) / 1e-4]])
+    return np.concatenate([static, np.array(timed), np.array(margins), [min(quiet - QUIET_MARGIN, 0.0) / 1e-4]])
 
 
 def fit(data, temp):

@@ -19,7 +19,13 @@ STEP_ABOVE = (0.01, 0.02, 0.04, 0.08, 0.16)
 FREE_WELLS = (100e-15, 400e-15)
 FREE_FALL, FREE_AFTER, FREE_STEPS = 30e-12, 10e-9, 6
 FREE_LEAD = 1e-9
+FREE_IDLE = 2e-3
 SWEEP = (-0.04, 0.25, 0.002)
+# sides whose fit takes the whole I-V. The P-sensor's well takes far more current at large
+# excursions, in a recovery as well as in the sweep, than its I-V below the trip level extrapolates
+# to. The N-sensor's fit keeps to the I-V below its trip level, where the decision path leaves the
+# bulk node alone.
+WHOLE_SWEEP = "p"
 AC_FREQUENCY = 100e6
 
 FALL = 30e-12
@@ -135,16 +141,20 @@ def excursion_of(path, side, vdd):
     return time, (bulk if side == "n" else vdd - bulk)
 
 
-def free_corners(time, excursion, strike):
+def free_corners(time, excursion, strike, idle):
     """The excursion recorded around a free-well strike as forced corners for the fit, from
-    FREE_LEAD before the strike, with the idle level held back to time 0."""
+    FREE_LEAD before the strike, with the idle level held back to time 0. The free well must rest
+    at the sweep's idle excursion."""
     keep = time >= strike - FREE_LEAD
     if keep.sum() < 2:
         raise spice.SimulationError(f"the free-well run holds no excursion after {(strike - FREE_LEAD) * 1e9:g} ns")
+    if abs(excursion[keep][0] - idle) > FREE_IDLE:
+        raise spice.SimulationError(f"the free well rests at {excursion[keep][0] * 1e3:.2f} mV before the strike, "
+                                    f"not at the idle excursion {idle * 1e3:.2f} mV")
     return ((0.0, float(excursion[keep][0])), *zip(time[keep].tolist(), excursion[keep].tolist()))
 
 
-def free_strikes(folder, side, code, vdd):
+def free_strikes(folder, side, code, idle, vdd):
     """One fit.Run a free-well capacitance: the excursion of the strike at the least I0 (found to
     FREE_STEPS bisections) that FLAG rose to."""
     count, found = 0, []
@@ -172,7 +182,7 @@ def free_strikes(folder, side, code, vdd):
         except search.Unbracketed as error:
             raise spice.SimulationError(f"{side} side: free-well strikes on {well * 1e15:g} fF are not bracketed "
                                         f"between {GRID[0] * 1e6:g} uA and {GRID[-1] * 1e6:g} uA ({error})") from None
-        corners = free_corners(*excursion_of(files[high], side, vdd), STEP_START)
+        corners = free_corners(*excursion_of(files[high], side, vdd), STEP_START, idle)
         found.append(fit.Run(corners, code, None, STEP_START + FREE_AFTER))
         bench.show(f"free_i0_{side}_{round(well * 1e15)}ff_ua", high * 1e6)
     return found
@@ -189,10 +199,9 @@ def fitted(folder, side, code, vdd, temp):
         raise spice.SimulationError(f"{side} side flags at idle at its calibrated code {code}")
     tripped = float(np.interp(at_code[0].flag_time, *np.array(at_code[0].corners).T))
     step_runs = steps(folder, side, code, idle, tripped, vdd)
-    pulse_runs = free_strikes(folder, side, code, vdd)
-    # the I-V is fitted below the trip level, where the decision path leaves the bulk node alone
-    quiet = excursion <= tripped
-    data = fit.Data(excursion[quiet], current[quiet], code, ramp_runs + step_runs, pulse_runs, idle)
+    pulse_runs = free_strikes(folder, side, code, idle, vdd)
+    kept = excursion <= (np.inf if side in WHOLE_SWEEP else tripped)
+    data = fit.Data(excursion[kept], current[kept], code, ramp_runs + step_runs, pulse_runs, idle)
     params, worst = fit.fit(data, temp)
     params["c_well"] = c_well
     return params, {"idle_mv": idle * 1e3, "trip_mv": tripped * 1e3, "fit_error_pct": worst * 100}

@@ -141,13 +141,16 @@ def test_excursion_of_each_side(tmp_path):
 def test_free_corners_start_before_strike():
     time = np.linspace(0, 10e-9, 101)
     excursion = 0.02 + 0.05 * (time >= 6e-9) * np.exp(-(time - 6e-9) / 1e-9)
-    corners = model.free_corners(time, excursion, 6e-9)
+    corners = model.free_corners(time, excursion, 6e-9, 0.02)
     assert corners[0] == (0.0, pytest.approx(0.02))
     assert corners[1][0] == pytest.approx(6e-9 - model.FREE_LEAD)
     assert len(corners) == 1 + np.count_nonzero(time >= 6e-9 - model.FREE_LEAD - 1e-15)
     assert max(volts for _, volts in corners) == pytest.approx(0.07)
     with pytest.raises(spice.SimulationError):
-        model.free_corners(time, excursion, 20e-9)
+        model.free_corners(time, excursion, 20e-9, 0.02)
+    # a free well resting away from the idle excursion fails
+    with pytest.raises(spice.SimulationError):
+        model.free_corners(time, excursion, 6e-9, 0.2)
 
 
 def test_free_strike_runs_as_pulses():
@@ -156,7 +159,7 @@ def test_free_strike_runs_as_pulses():
     threshold = fit.threshold(CODE, VT, params)
     def margin(height):
         excursion = IDLE + (height - IDLE) * (time >= 6e-9) * np.exp(-np.clip(time - 6e-9, 0, None) / 1e-9)
-        return fit.pulse_margin(fit.Run(model.free_corners(time, excursion, 6e-9), CODE, None, 20e-9), VT, params)
+        return fit.pulse_margin(fit.Run(model.free_corners(time, excursion, 6e-9, IDLE), CODE, None, 20e-9), VT, params)
     # a recorded excursion that stays below the static threshold never trips, a large one does
     assert margin(threshold - 1e-3) == pytest.approx(0.0, abs=1e-6)
     assert margin(threshold + 0.1) > 1
