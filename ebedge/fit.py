@@ -107,13 +107,13 @@ def trip_time(run, vt, p):
 
 
 def pulse_margin(run, vt, p):
-    """Largest charge on the decision node under a pulse over the charge that trips the latch."""
+    """Largest charge on the decision node under a forced excursion over the charge that trips the latch."""
     return float(np.max(held_charge(run, vt, p)[1])) / (p["c_decision"] * V_TRIP)
 
 
 class Data(NamedTuple):
     """What the block runs of one sensor gave: the static bulk I-V at one code, the forced runs
-    with their FLAG times, and pulses of the excursion at the least height that FLAG rose to."""
+    with their FLAG times, and the excursions of free-well strikes at the least I0 that FLAG rose to."""
     excursion: np.ndarray
     current: np.ndarray
     code: int
@@ -145,7 +145,7 @@ def residuals(values, names, data, vt):
         start = run.corners[1][0]
         tolerance = 20e-12 + TIME_TOLERANCE * (run.flag_time - start)
         timed.append(((found if found is not None else run.end + (run.end - start)) - run.flag_time) / tolerance)
-    # a pulse at the transistors' least detected height must just reach the trip charge
+    # the excursion of the transistors' least detected free-well strike must just reach the trip charge
     margins = [(pulse_margin(pulse, vt, p) - 1) / PULSE_TOLERANCE for pulse in data.pulses]
     # the model must be quiet at idle, as the calibrated sensor is
     quiet = np.log(comparator_current(data.idle, data.code, vt, p) / p["i_load"])

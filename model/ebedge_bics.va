@@ -27,11 +27,11 @@ module ebedge_bics(bulk, ibias, flag, vdd, vss);
     // comparator and DAC
     parameter real i_base = 2e-6 from [0:inf);                 // A, comparator current at code 0 and v = 0, threshold ramps
     parameter real i_unit = 0.4e-6 from (0:inf);               // A, comparator current per code, threshold ramps
-    parameter real n_comparator = 1.4 from (0:inf);            // comparator slope factor, threshold ramps, steps and pulses
+    parameter real n_comparator = 1.4 from (0:inf);            // comparator slope factor, threshold ramps, steps and free-well strikes
     parameter real i_load = 6e-6 from (0:inf);                 // A, decision node load, threshold ramps with the dc sweep
 
     // decision node and latch
-    parameter real c_decision = 10e-15 from (0:inf);           // F, decision node, step runs and pulses
+    parameter real c_decision = 10e-15 from (0:inf);           // F, decision node, step runs and free-well strikes
     parameter real tau_flag = 1e-9 from (0:inf);               // s, trip stage and flag driver lag, step runs
     parameter real v_trip = 0.5 from (0:inf);                  // V, decision swing from its clamp to the latch's set, fixed
     parameter real v_top = 1.0 from (0:inf);                   // V, upper clamp of the decision node, fixed

@@ -21,3 +21,6 @@ N-sensor's decision node swings only about 70 mV and its trip node integrates af
 the strike the well is free, so the comparator's drain can feed back into it, which no block
 run with a held bulk node sees. A second integrator for the trip stage, and a block run that
 strikes the bulk through a known capacitance instead of holding it, are the next steps.
+
+The second attempt at the row replaces the forced pulses with strikes of a free well (the note
+Attempts at model_agreement).
