@@ -62,25 +62,27 @@ Parameters
 The fitted parameters come from block runs of the sensor alone at the corner, with the code the
 corner's calibration gave and the bias from the bench's ideal 1 uA source. The code and the clear
 reach the sensor through kit buffers, and FLAG drives a dfxtp_1 D input, as in every other bench.
-In the block runs a source holds BULK (``benches/model_block_n.sp``, ``benches/model_block_p.sp``).
+In most block runs a source holds BULK (``benches/model_block_n.sp``, ``benches/model_block_p.sp``).
+In the free-well runs BULK sits on a plain capacitor and is struck by a current pulse, so the
+sensor's own sink, return and comparator shape the excursion (``benches/model_free_n.sp``,
+``benches/model_free_p.sp``).
 
 ================ ====== ========================================================================
 Parameter        Unit   Block run that sets it
 ================ ====== ========================================================================
 c_well           F      bulk admittance at 100 MHz (``.ac``) at the idle excursion
-i_sink, n_sink   A, -   static bulk I-V (``.dc`` of the excursion, -40 to 250 mV) up to the
-                        calibrated code's trip level
+i_sink, n_sink   A, -   static bulk I-V (``.dc`` of the excursion, -40 to 250 mV), up to the
+                        calibrated code's trip level on the N side and over the whole sweep on
+                        the P side
 v_return         V      same I-V. The return ratio r_ret follows from it, so that the model's bulk
                         current is zero at the measured idle excursion
 i_base, i_unit   A      slow ramps of the excursion (1 mV/ns) at codes 4, 8, 16, 24, 31 and the
                         calibrated code, with the I-V for the absolute scale
-n_comparator     -      the same ramps, the steps and the pulses
+n_comparator     -      the same ramps, the steps and the free-well strikes
 i_load           A      the same ramps with the I-V
 c_decision       F      steps of the excursion (20 ps rise, 10 to 160 mV above the ramp's trip
-                        level) and pulses (50 ps rise, then a fall back to idle, each bisected
-                        for the least height that sets the latch: linear over 1 and 3 ns and
-                        exponential with 0.4 and 1.2 ns on the N side, linear over 3 and 10 ns
-                        and exponential with 2 and 6 ns on the P side)
+                        level) and free-well strikes (BULK on 100 fF and on 400 fF, tr 5 ps and
+                        tf 30 ps, each bisected for the least I0 that sets the latch)
 tau_flag         s      the steps
 ibias_nominal    A      1 uA, the bench bias of every block run, not fitted
 r_bias           ohm    500 kohm, not fitted (only the current in it counts)
@@ -104,17 +106,30 @@ latch taken as a fixed delay after the trip, and fits the nine parameters with
 ``scipy.optimize.least_squares`` to three groups of residuals at once: the static bulk current
 (2 % of each point's own current plus 20 nA, because the small currents near idle decide how the
 well recovers), the FLAG times of the ramps and steps (5 % of the time from the start
-of the movement, plus 20 ps), and for each pulse the largest charge on the decision node over the
-charge that trips it, which must be 1 at the least detected height (within 1 %). The model must
-also be quiet at the idle excursion, as the calibrated sensor is. Nothing is typed in or kept
-between runs. Every corner's bench runs its own blocks and its own fit.
+of the movement, plus 20 ps), and for each free-well strike the largest charge on the decision
+node over the charge that trips it, which must be 1 (within 1 %). Each free-well strike enters the
+fit as the bulk excursion that the transistors recorded at the least detected I0, from 1 ns before
+the strike, and the bench stops if the free well does not rest within 2 mV of the sweep's idle
+excursion. The model's comparator must also exceed its load by 0.1 % at the idle excursion, as the
+calibrated sensor is quiet there. Nothing is typed in or kept between runs. Every corner's bench
+runs its own blocks and its own fit.
 
-The pulses carry the most weight on purpose. The calibrated code leaves the sensor only about
-1 mV below its static threshold at idle (N side, tt), so the least detected strike is decided by
-the tail of the well's recovery, where the comparator is barely below its load for a
+The free-well strikes carry the most weight on purpose. The calibrated code leaves the sensor only
+about 1 mV below its static threshold at idle (N side, tt), so the least detected strike is decided
+by the tail of the well's recovery, where the comparator is barely below its load for a
 nanosecond or more. The steps alone fix the delay at large overdrive and miss that regime
-(the failure note Model fitted to steps alone). With the pulses the ramps' FLAG times are
-matched only to within 23 % (N) and 18 % (P) at tt, which the bench prints as ``fit_error_pct``.
+(the failure note Model fitted to steps alone). Forced pulses of a chosen shape made the fit follow
+a shape that the strike does not repeat (the failure note Model agreement and the shape of the
+fitted pulses), and the recorded excursions of the free well remove that choice. The bench prints
+the free-well thresholds (``free_i0_*``) and the worst relative error of the ramps' and steps' FLAG
+times (``fit_error_pct``).
+
+The P-sensor's fit takes the whole static sweep. Its well takes far more current at large
+excursions than the sweep below the trip level extrapolates to, and with that part alone the model
+detected the held-register strike 15.9 % below the transistors at ss_hot (the failure note P-sensor
+fit on its I-V below the trip level). The N-sensor's fit keeps to the sweep below its trip level,
+where the decision path leaves the bulk node alone, because the whole sweep moved its figure at tt
+from 5.9 to 10.7 %.
 
 Comparison with the transistors
 -------------------------------
@@ -130,44 +145,47 @@ I0 is found on an octave grid from 12.5 uA to 3.2 mA and seven bisections. The t
 bracketed by 1/1.2 and 1.2 times the model's answer, widened where that does not hold, and bisected
 five times. Each side reports the upper end of its bracket.
 
-The figures below come from ``signoff sim signoff/ebedge.toml model`` at each corner, with the
-N-sensor from its extracted layout and the P-sensor from its schematic, on revision 85db780 (tt,
-ss_cold, ff_hot) and on the next revision, which changes only comments of the model (ss_hot,
-ff_cold). I0 is the least detected strike in uA. The model meets the specification's 10 % at tt
-and ss_hot and misses it at ss_cold, ff_cold and ff_hot.
+The figures below come from ``signoff sim signoff/ebedge.toml model --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`` on revision cce42e1, with the N-sensor from its extracted
+layout and the P-sensor from its schematic. I0 is the least detected strike in uA. The model meets
+the specification's 10 % at tt, ss_cold, ff_cold and ff_hot and misses it at ss_hot, by the P side.
 
 ========= ======== ============== ============== ====== ============== ============== ====== ===========
 Corner    Codes    N model        N transistors  N (%)  P model        P transistors  P (%)  model_error
           N, P                                                                              _pct
 ========= ======== ============== ============== ====== ============== ============== ====== ===========
-tt        9, 9     242.2          229.6          5.5    596.9          661.5          9.8    9.8
-ss_hot    9, 7     382.8          371.6          3.0    762.5          836.4          8.8    8.8
-ss_cold   16, 16   671.9          598.4          12.3   440.6          478.3          7.9    12.3
-ff_cold   11, 10   221.9          190.0          16.8   403.1          456.0          11.6   16.8
-ff_hot    16, 5    234.4          224.9          4.2    765.6          857.3          10.7   10.7
+tt        9, 9     215.6          229.1          5.9    715.6          662.0          8.1    8.1
+ss_hot    9, 7     350.0          371.9          5.9    746.9          836.3          10.7   10.7
+ss_cold   16, 16   628.1          602.6          4.2    462.5          475.5          2.7    4.2
+ff_cold   11, 10   198.4          190.4          4.2    434.4          456.5          4.9    4.9
+ff_hot    16, 5    215.6          224.2          3.8    850.0          864.2          1.6    3.8
 ========= ======== ============== ============== ====== ============== ============== ====== ===========
 
 At tt the idle excursions are 19.24 mV (N) and 24.19 mV (P), the ramps' trip levels at the
-calibrated code 26.46 and 51.00 mV, and c_well 58.4 and 112.4 fF. The P model detects 7.9 to 11.6 %
-below the transistors at every corner, and the N model above them. A tt run takes 7.3 CPU
-minutes, about 5 of them in the calibration.
+calibrated code 26.46 and 51.00 mV, and c_well 58.4 and 112.4 fF. The transistors detect the
+free-well strikes from 212.5 uA (N, 100 fF), 271.9 uA (N, 400 fF), 587.5 uA (P, 100 fF) and
+925.0 uA (P, 400 fF). A repeat of the tt run alone on the same revision gave the same figures
+and took 5.8 CPU minutes (user and system time of ``signoff sim``). A development copy of the bench
+that skips the calibration took 2.6 of them, for the block runs, the fits and the strikes.
 
-Several parameters end on the bounds of the fit at tt: n_comparator on the N side (7.5, its
-upper bound), and i_base and n_sink on the P side (their lower bounds). The fit then trades the
-exponential law for an almost linear one, which the pulses favour. The agreement also moved with
-the shape of the pulses and with the time from the clear to the excursion by more than the
-margin that is left at tt (the failure note Model agreement and the shape of the fitted pulses),
-so the figure is not yet robust.
+No parameter of the N fit ends on a bound at tt (n_comparator is 1.85), and the ramps' FLAG times
+are matched within 7.9 %. The P fit matches them only within 26.9 % at tt, and n_sink and tau_flag
+end on their bounds (3 and 16.7 ps). The P-sensor's well takes about twice its static current at
+large excursions while it recovers from a strike and less than half of it near idle (the failure
+note Bulk current from the free well's recovery), which the model's single sink and return cannot
+follow, so the P figure rests on errors that partly cancel and is not yet robust. The attempts at
+this row are recorded in the note Attempts at model_agreement.
 
 Planted fault
 -------------
 
 ``tests/faults/psensor_replica_cap_on_bulk.patch`` ties the P-sensor's replica holding capacitor
 to BULK in place of VDD, so the comparator's gate follows the bulk excursion. The fitted threshold
-rises and the model no longer follows the transistors. On a patched copy of revision 85db780 the
-model bench at tt calibrated to codes 9 and 9 as before and gave 784.4 uA (model) against
-1031.9 uA (transistors) on the P side, a model_error_pct of 24.0 %. signoff can judge the fault
-only once model_agreement passes at every corner.
+rises and the model no longer follows the transistors. On a patched copy of revision cce42e1 the
+model bench at tt (``signoff sim signoff/ebedge.toml model --corner tt``) calibrated to codes 9 and
+9 as before and gave 893.8 uA (model) against 1031.5 uA (transistors) on the P side, a
+model_error_pct of 13.4 %. signoff can judge the fault only once model_agreement passes at every
+corner.
 
 Detection map
 -------------
