@@ -164,9 +164,10 @@ ff_hot    16, 5    215.6          224.2          3.8    850.0          864.2    
 At tt the idle excursions are 19.24 mV (N) and 24.19 mV (P), the ramps' trip levels at the
 calibrated code 26.46 and 51.00 mV, and c_well 58.4 and 112.4 fF. The transistors detect the
 free-well strikes from 212.5 uA (N, 100 fF), 271.9 uA (N, 400 fF), 587.5 uA (P, 100 fF) and
-925.0 uA (P, 400 fF). A repeat of the tt run alone on the same revision gave the same figures
-and took 5.8 CPU minutes (user and system time of ``signoff sim``). A development copy of the bench
-that skips the calibration took 2.6 of them, for the block runs, the fits and the strikes.
+925.0 uA (P, 400 fF). A repeat of the tt run alone on revision a507b20, which changes only
+comments, gave the same figures and took 5.8 CPU minutes (user and system time of ``signoff
+sim``). A development copy of the bench that skips the calibration took 2.6 of them on revision
+d85ee14, for the block runs, the fits and the strikes.
 
 No parameter of the N fit ends on a bound at tt (n_comparator is 1.85), and the ramps' FLAG times
 are matched within 7.9 %. The P fit matches them only within 26.9 % at tt, and n_sink and tau_flag
