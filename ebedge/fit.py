@@ -21,6 +21,9 @@ TAU_LATCH = 20e-12
 PULSE_TOLERANCE = 0.01
 CURRENT_TOLERANCE, CURRENT_FLOOR = 0.02, 20e-9
 TIME_TOLERANCE = 0.05
+# the comparator must exceed its load at idle by this fraction, so a fit pressed against the
+# threshold still leaves the model quiet
+QUIET_MARGIN = 1e-3
 # the fit integrates from this long before the excursion moves, after the model's clear has faded
 SETTLE = 3e-9
 
@@ -104,13 +107,13 @@ def trip_time(run, vt, p):
 
 
 def pulse_margin(run, vt, p):
-    """Largest charge on the decision node under a pulse over the charge that trips the latch."""
+    """Largest charge on the decision node under a forced excursion over the charge that trips the latch."""
     return float(np.max(held_charge(run, vt, p)[1])) / (p["c_decision"] * V_TRIP)
 
 
 class Data(NamedTuple):
     """What the block runs of one sensor gave: the static bulk I-V at one code, the forced runs
-    with their FLAG times, and pulses of the excursion at the least height that FLAG rose to."""
+    with their FLAG times, and the excursions of free-well strikes at the least I0 that FLAG rose to."""
     excursion: np.ndarray
     current: np.ndarray
     code: int
@@ -142,11 +145,11 @@ def residuals(values, names, data, vt):
         start = run.corners[1][0]
         tolerance = 20e-12 + TIME_TOLERANCE * (run.flag_time - start)
         timed.append(((found if found is not None else run.end + (run.end - start)) - run.flag_time) / tolerance)
-    # a pulse at the transistors' least detected height must just reach the trip charge
+    # the excursion of the transistors' least detected free-well strike must just reach the trip charge
     margins = [(pulse_margin(pulse, vt, p) - 1) / PULSE_TOLERANCE for pulse in data.pulses]
     # the model must be quiet at idle, as the calibrated sensor is
     quiet = np.log(comparator_current(data.idle, data.code, vt, p) / p["i_load"])
-    return np.concatenate([static, np.array(timed), np.array(margins), [min(quiet, 0.0) / 1e-4]])
+    return np.concatenate([static, np.array(timed), np.array(margins), [min(quiet - QUIET_MARGIN, 0.0) / 1e-4]])
 
 
 def fit(data, temp):
