@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from . import bench
 from .spice import NUMBER, SimulationError
 
 # drawn N-sensor's layout area in um2, from signoff run signoff/nsensor.toml
@@ -71,8 +72,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(lambda: main(sys.argv))

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from ebedge import spice  # noqa: E402
+from ebedge import bench, spice  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "ebedge.limits.toml"
 SIDES = ("n", "p")
@@ -110,8 +110,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except InputError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(lambda: main(sys.argv))
