@@ -107,11 +107,179 @@ The table gives every row of the specification at every sign-off corner: tt (1.8
 ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
 125 C). Unless a row says otherwise, the N-sensor is simulated from its extracted layout, the
 P-sensor from its netlist and the protected logic's kit cells from their extracted layouts, with
-the calibration logic running in Icarus through d_cosim. Every figure comes from @RUN@. A range
+the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone ``.ci/run`` of revision 958485b. A range
 gives the least and greatest of the five mismatch samples. "no flag" means that the flag had not
 risen when the bench's window ended, and "no value" that the run gave none.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 9 9 9 9 9 21
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Function, typical
+     - at least 1
+     - 1
+     -
+     -
+     -
+     -
+     - transistors with logic
+   * - Function, every corner
+     - at least 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - transistors with logic
+   * - Detection ratio, NMOS strike at tf 15 ps
+     - at most 0.8
+     - 0.77
+     - 1.76
+     - 3.67
+     - 0.59
+     - 0.67
+     - extracted N-sensor
+   * - Detection ratio, PMOS strike at tf 15 ps
+     - at most 0.8
+     - 3.32
+     - 4.41
+     - 1.80
+     - 0.96
+     - 2.71
+     - schematic P-sensor
+   * - False flags over 100 cycles, 5 mismatch samples
+     - at most 0
+     - 0
+     - 0
+     - 0 to 1
+     - 0
+     - 0
+     - transistors with logic
+   * - Latency, NMOS strike, 350 uA, tf 30 ps, 2 kohm
+     - at most 1.5 ns
+     - 1.59
+     - no flag
+     - no flag
+     - 0.97
+     - 1.20
+     - extracted N-sensor
+   * - Latency, PMOS strike, 350 uA, tf 30 ps, 2 kohm
+     - at most 1.5 ns
+     - no flag
+     - no flag
+     - no flag
+     - no flag
+     - no flag
+     - schematic P-sensor
+   * - Protected-path delay change
+     - at most 3 %
+     - 0.62
+     - 0.83
+     - 1.18
+     - 0.42
+     - 0.32
+     - transistors
+   * - Flags at the calibrated code less its margin
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors with logic
+   * - Code below that flagged
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - transistors with logic
+   * - Pair supply current, code 16, idle
+     - at most 50 uA
+     - 31.1
+     -
+     -
+     -
+     -
+     - transistors
+   * - Model against transistors, least detected I0 at tf 30 ps
+     - at most 10 %
+     - 8.1
+     - 10.7
+     - 4.2
+     - 4.9
+     - 3.8
+     - model and transistors
+   * - Detection through 200 kohm (stretch)
+     - at least 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted N-sensor
+   * - Logic bench failures
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - Icarus
+   * - Unknown outputs after reset
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - Icarus
+   * - Setup slack, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.567
+     -
+     -
+     -
+     -
+     - routed logic
+   * - Hold slack, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.117
+     -
+     -
+     -
+     -
+     - routed logic
+   * - Router violations
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed logic
+   * - Block latency, drawn N-sensor alone, code 16
+     - at most 1.5 ns
+     - no flag
+     -
+     - no flag
+     -
+     - 1.14
+     - extracted N-sensor
+
+Calibration gave codes 9, 9, 16, 11 and 16 (N-sensor) and 9, 7, 16, 10 and 5 (P-sensor) at tt,
+ss_hot, ss_cold, ff_cold and ff_hot in the same run. The protected logic is a 4-bit counter of
+sky130_fd_sc_hd cells. The block latency row comes from ``signoff/nsensor.toml`` in the same
+run.
 
 Detection
 ---------
@@ -122,14 +290,52 @@ The detection map gives, for each strike side and corner, the least I0 from whic
 strike of the same fall time is flagged by the model fitted at that corner, at the code that
 calibration gives there. Beside it are the least I0 that upsets bit 3 of the protected register
 on the transistors at tf 10, 30 and 60 ps (the master-latch node a_466_413 by its end state and
-the xor2_1 output d3 by its crossing of VDD/2, the lower of the two). @MAP@
+the xor2_1 output d3 by its crossing of VDD/2, the lower of the two). The grid has 11 points of I0 (150 to 650 uA) by 11 of tf (10 to 60 ps), so the
+model's boundary is resolved to 50 uA and 5 ps, and a fall time with no boundary has an
+undetected point at 650 uA. At tf 30 ps the model flags an NMOS-drain strike from 250 uA at tt,
+350 uA at ss_hot, 650 uA at ss_cold, 200 uA at ff_cold and 250 uA at ff_hot, against flips from
+331, 275, 234, 384 and 413 uA. A PMOS-drain strike at tf 30 ps is flagged within the grid only at
+ss_cold (500 uA) and ff_cold (450 uA), against flips from 468, 331, 353, 631 and 575 uA. Neither
+side flags a strike of tf 10 ps within the grid at any corner. The map comes from ``make map``
+(the ``model_map`` bench on revision 3500e75, the ``flip_map`` bench on revision 49aaae2, which
+differ in no file that either bench reads), with the N-sensor from its extracted layout and the
+P-sensor from its netlist. Where the model and the transistors differ, the transistors decide
+(``model_agreement`` row).
 
 Threshold against temperature
 -----------------------------
 
 .. image:: threshold_temperature.png
 
-@TEMP@
+The threshold is the least I0 at tf 30 ps that is flagged after calibration at that
+temperature, from the model and from the transistors, with the codes that calibration gave.
+Each process corner keeps its own supply and passives (tt at 1.8 V, ss at 1.62 V with high
+passives, ff at 1.98 V with low passives). The figures come from ``make temp-sweep`` (the
+``model`` bench at tt, ss_hot and ff_hot with ``--at temp=-40,0,27,85,125``, revision 3500e75),
+N-sensor from its extracted layout, P-sensor from its netlist. Each I0 column gives the model's figure, then the transistors'.
+
+============ ====== ====== ====== ============= =============
+Process      Temp   Code N Code P N I0 (uA)     P I0 (uA)
+============ ====== ====== ====== ============= =============
+tt, 1.8 V    -40 C  9      12     227, 228      591, 492
+tt, 1.8 V    0 C    9      10     220, 219      644, 573
+tt, 1.8 V    27 C   9      9      216, 229      716, 662
+tt, 1.8 V    85 C   10     7      256, 263      806, 810
+tt, 1.8 V    125 C  11     6      294, 309      894, 909
+ss, 1.62 V   -40 C  16     16     628, 603      462, 476
+ss, 1.62 V   0 C    10     13     355, 373      581, 604
+ss, 1.62 V   27 C   9      11     319, 331      578, 608
+ss, 1.62 V   85 C   9      9      381, 409      838, 919
+ss, 1.62 V   125 C  9      7      350, 372      747, 836
+ff, 1.98 V   -40 C  11     10     198, 190      434, 457
+ff, 1.98 V   0 C    11     9      178, 183      600, 644
+ff, 1.98 V   27 C   12     8      193, 196      750, 720
+ff, 1.98 V   85 C   14     6      205, 217      819, 804
+ff, 1.98 V   125 C  16     5      216, 224      850, 864
+============ ====== ====== ====== ============= =============
+
+The P-sensor's model is 20 % above the transistors at tt and -40 C and 12 % at tt and 0 C, so
+below 27 C at tt the transistor figure is the one to use. Elsewhere the two agree within 11 %.
 
 Area
 ----
@@ -163,7 +369,12 @@ Crossings
    ff_low_hot and ss_cold_rc_low, and latency_p at all four.
 
 Rows not met
-   @OPEN@
+   Every row that the table shows missed is open, and no release is cut while one is. The
+   N-sensor's detection and latency rows carry three recorded attempts (design note Attempts at
+   detect_ratio_n) and the P-sensor's four (Attempts at latency_p). model_agreement carries two
+   (Attempts at model_agreement). function_corners, false_flags, cal_code_below and the block
+   latency row carry fewer than three. Both sensors decide on their own well's excursion alone,
+   which at the slow corners leaves no margin against the protected logic's own switching.
 
 Strikes during calibration
    A strike during calibration raises the chosen code and nothing reports it. The logic bench

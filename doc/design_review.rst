@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before design work. The first review gave findings R1 to R10, the
-second gave cases S1 to S6. Each row below states the failing case, its severity, the fix taken
+second gave cases S1 to S6. The first landing's own runs gave V1 to V8, and the plan's two later
+revisions were reviewed again, giving Q1 to Q5 and W1 to W5. Each row below states the failing case, its severity, the fix taken
 (or the reason for none), the test or run that covers it and the status of that run. A status
-names the run that produced it: unless it says otherwise, the sign-off run of this revision on
-the schematic sensors with extracted kit cells.
+names the run that produced it. Unless it says otherwise, that is the clean-clone sign-off run of
+revision 958485b, with the N-sensor from its extracted layout, the P-sensor from its netlist and
+the kit cells from their extracted layouts.
 
 First review
 ------------
@@ -38,7 +40,7 @@ First review
      - The DAC sets the replica current only. A cascode keeps the comparator's drain off the
        decision node, which slews on a fixed load current of at least 4 uA.
      - latency_n and latency_p at every corner, each printed with the calibrated codes
-     - latency_n met at tt, ff_cold and ff_hot, missed at ss_hot (1.96 ns) and ss_cold (no flag); latency_p missed at every corner (no flag)
+     - latency_n met at ff_cold (0.97 ns) and ff_hot (1.20 ns), missed at tt (1.59 ns), ss_hot and ss_cold (no flag); latency_p missed at every corner (no flag)
    * - R3
      - Flags raised in the clear cycles or in the last two cycles of a trial were lost, so only
        14 of 16 register states were judged.
@@ -49,7 +51,7 @@ First review
      - logic bench, one flagging transition at each of the 16 phases and every threshold, and
        a single flag on each edge of the first trial; cal_code_quiet and cal_code_below at every
        corner
-     - logic bench passes; cal_code_quiet met at every corner, cal_code_below met at tt and missed at the other four
+     - logic bench passes; cal_code_quiet met at every corner, cal_code_below met at tt, ss_hot, ss_cold and ff_hot, missed at ff_cold
    * - R4
      - Code 0 was never tried, so a sensor quiet at code 0 got code 2.
      - medium
@@ -104,7 +106,7 @@ First review
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - 84 CPU s per simulated microsecond; .ci/run on a clean clone took 28 minutes on 8 cores
+     - 84 CPU s per simulated microsecond (earlier sign-off run); .ci/run on a clean clone of 958485b took 68 minutes on 8 cores
 
 Second review
 -------------
@@ -127,7 +129,7 @@ Second review
        switching current more than a strike. The switching charge was measured before the
        sensor was sized.
      - detect_ratio_n and detect_ratio_p at every corner, after calibration at that corner
-     - detect_ratio_n met at tt, ff_cold and ff_hot (at most 0.59), missed at ss_hot (0.92) and ss_cold (at least 5.16); detect_ratio_p missed at every corner but ff_cold (0.89 to 4.26)
+     - detect_ratio_n 0.77, 1.76, 3.67, 0.59 and 0.67 at tt, ss_hot, ss_cold, ff_cold and ff_hot, met at tt, ff_cold and ff_hot; detect_ratio_p 3.32, 4.41, 1.80, 0.96 and 2.71, missed at every corner
    * - S2
      - A strike just before recal or host_clear was erased by the mask that follows.
      - medium
@@ -213,7 +215,7 @@ V8.
        Attempts at latency_p.
      - detect_ratio_n and detect_ratio_p over twelve struck cases, latency_n and latency_p, at
        every corner
-     - open: detect_ratio_n 0.77, 1.76, 3.67, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.80, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.59 ns, no flag, no flag, 0.97 ns, 1.20 ns; latency_p no flag at every corner (clean-clone sign-off run of c129566, N-sensor from its layout); three attempts at the N side and four at the P side recorded
+     - open: detect_ratio_n 0.77, 1.76, 3.67, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.80, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.59 ns, no flag, no flag, 0.97 ns, 1.20 ns; latency_p no flag at every corner (clean-clone sign-off run of 958485b, N-sensor from its layout); three attempts at the N side and four at the P side recorded
    * - V2
      - The P-sensor netlist was written by a script.
      - medium
@@ -234,7 +236,7 @@ V8.
        calibrates fails with a message when busy has not fallen. The restart's waveform is in
        the failure note on calibration restarts.
      - logic bench, cal_code_quiet, cal_code_below and false_flags at every corner
-     - cal_code_quiet met at every corner; cal_code_below met at tt, ss_hot, ss_cold and ff_hot, missed at ff_cold, where the N trial at code 9 flags on a switching edge after a clear that took; false_flags 1 in ss_cold samples 3 and 4, 0 in the other 23 samples (clean-clone sign-off run of c129566, N-sensor from its layout)
+     - cal_code_quiet met at every corner; cal_code_below met at tt, ss_hot, ss_cold and ff_hot, missed at ff_cold, where the N trial at code 9 flags on a switching edge after a clear that took; false_flags 1 in ss_cold samples 3 and 4, 0 in the other 23 samples (clean-clone sign-off run of 958485b, N-sensor from its layout)
    * - V4
      - Start-up was not shown, and a sensor still settling at trial 0's clear would raise every
        code after it unseen.
@@ -247,14 +249,14 @@ V8.
        wait, because a wait would lengthen every calibration after reset by about 60 cycles,
        and every bench's window with it.
      - function bench at every corner, reset released 630 ns after the ramp
-     - function bench met at tt, ss_hot and ff_hot with equal first and last codes; no value at ss_cold and ff_cold, whose runs of the 7.3 us bench signoff ended at its 30-minute time-out (clean-clone sign-off run of c129566, N-sensor from its layout)
+     - first and last calibrations give the same codes at every corner; function bench met at tt, ss_hot, ff_cold and ff_hot, missed at ss_cold, where the N strike raises no alert at code 16 (clean-clone sign-off run of 958485b, N-sensor from its layout)
    * - V5
      - path_delay was run at mid-code only, while the idle offset can grow with the code.
      - medium
      - path_delay runs at code 16 and code 31 in one deck, prints both codes' bulk offsets and
        sink currents, and its figure is the worse of the two delay changes.
      - path_delay at every corner
-     - path_delay met at every corner, at most 1.18 % (ss_cold) (clean-clone sign-off run of c129566, N-sensor from its layout)
+     - path_delay met at every corner, at most 1.18 % (ss_cold) (clean-clone sign-off run of 958485b, N-sensor from its layout)
    * - V6
      - The function bench's P strikes were sized to the P-sensor's fault (650 uA, tf 60 ps).
      - low
@@ -272,7 +274,7 @@ V8.
        a_466_413 crosses VDD/2 from 450 to 500 uA at tt and restores, and flips only from
        797 uA.
      - detect_ratio_n and detect_ratio_p at every corner
-     - twelve cases run at every corner in the clean-clone sign-off run of c129566, N-sensor from its layout; figures as under V1
+     - twelve cases run at every corner in the clean-clone sign-off run of 958485b, N-sensor from its layout; figures as under V1
    * - V8
      - CI took 34 minutes against an aim of 30, with more benches to come.
      - medium
@@ -280,4 +282,120 @@ V8.
        settings were compared, with the figures in the design note CPU time. Strike searches
        start from an octave grid, and each strike current is simulated once.
      - README, CI wall time of the landing run
-     - the clean-clone sign-off run of c129566, N-sensor from its layout took 76 minutes on 8 cores, 3,957 s of it in the spec check; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
+     - the clean-clone .ci/run of 958485b, N-sensor from its layout, took 68 minutes of wall time and 432 user CPU minutes on 8 cores, 2,990 s of it in the spec check; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
+
+Review of the revision after the first circuit
+----------------------------------------------
+
+The revision after the first circuit was read once more against the figures measured on the
+first circuit and gave the cases Q1 to Q5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Q1
+     - Striking bit 3's master-latch node, which crosses VDD/2 from about 420 uA, with the first
+       N-sensor, which flags from 396 uA, gives a detection ratio of 0.94. An amplitude
+       threshold leaves about 1 mV of window on nbulk and none on pbulk.
+     - high
+     - Both sensors were to discriminate by duration, with the decision node brought down to its
+       5 fF budget. Three N-sensor and four P-sensor attempts were built (V1).
+     - detect_ratio_n and detect_ratio_p over the master-latch, slave-latch and xor2_1 output
+       nodes at every corner
+     - open: detect_ratio_n 0.77, 1.76, 3.67, 0.59 and 0.67, detect_ratio_p 3.32, 4.41, 1.80, 0.96 and 2.71 at tt, ss_hot, ss_cold, ff_cold and ff_hot, as under V1
+   * - Q2
+     - A search that keeps a marginal code still returns a code whose lower neighbour is quiet
+       over 100 cycles, because the trial cleared about 0.5 ns after a clock edge while the row
+       bench cleared 7 ns after it.
+     - high
+     - Trials and row benches clear at the same point of the cycle, at a settled code, through
+       the same synchroniser path, with no repeat and no restart and a fixed cycle count (V3).
+     - cal_code_quiet and cal_code_below at every corner, false_flags with its five samples
+     - cal_code_quiet met at every corner; cal_code_below missed at ff_cold only; false_flags 1 in ss_cold samples 3 and 4, 0 in the other 23
+   * - Q3
+     - A saturated common-gate path raised the idle offset to 54 mV at code 31, because the
+       comparator's idle current grows with the code.
+     - high
+     - The idle offset is held within 40 mV at the codes judged, and path_delay is judged at
+       code 31 as well as at code 16 (V5). Code 0 is not judged by any row.
+     - path_delay at code 16 and code 31, offsets printed at both
+     - path_delay met at every corner, at most 1.18 % (ss_cold); the offsets at code 31 are printed, code 0 is not judged (open)
+   * - Q4
+     - At the measured rate the benches and the work still to come cannot fit 30 minutes of CI.
+     - high
+     - The budget is taken from the measured rate, the function bench carries start-up, and the
+       run is profiled before a simulator setting changes (design note CPU time). 30 minutes
+       stays the aim, recorded against the measured time.
+     - README, wall and CPU time of the landing run
+     - .ci/run on a clean clone of 958485b took 68 minutes of wall time and 432 user CPU minutes on 8 cores (2,990 s in the spec check of signoff/ebedge.toml, 1,038 s in its faults); the aim of 30 minutes is missed, listed as ci-time
+   * - Q5
+     - A start-up bench judged only by ``fail`` and quiet alerts cannot see a code raised because
+       a sensor was still settling at trial 0's clear.
+     - medium
+     - The first calibration after the 0 V supply ramp must give the codes of the recalibration
+       later in the same run, with the settling times printed beside trial 0's clear (V4).
+     - function bench at every corner
+     - first calibration and recalibration give the same codes at every corner; function_corners missed at ss_cold for another cause (V4)
+
+Review of the revision after the corners
+----------------------------------------
+
+The revision after the corners, which adds cross-well cancellation to both sensors and brings
+calibration back to 131 cycles, was read against the landed netlists and benches and gave the
+cases W1 to W5. None of its circuits is built yet, so every row below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - A cross signal taken from the P comparator carries nothing, because that comparator idles
+       in its linear region clipped at its 4 uA load. The N-sensor then decides on its own well
+       alone, 0.89 at ss_cold before margin.
+     - high
+     - The cross signal comes from a separate small common-gate device in saturation on each
+       well, linear for both signs over about plus and minus 40 mV.
+     - detect_ratio_n and detect_ratio_p at every corner, and a residual bench that prints the
+       switching residual at each decision node with the cross path working and cut
+     - open: the cross path and the residual bench are not built
+   * - W2
+     - The cross path lags the own path. A 5 fF mirror node at 3 uA has a 75 ps time constant at
+       ss_hot, which leaves 0.81 of a 50 ps spike instead of 0.30.
+     - high
+     - Both paths see the same pole, through matched mirrors or the same filter.
+     - false_flags and the detection rows at every corner, the residual bench at ss_hot
+     - open: not built
+   * - W3
+     - A cross weight taken from the DAC-biased comparator follows the other sensor's code by a
+       factor of 2.9 from code 0 to 31, so trials and monitoring see different weights.
+     - high
+     - The cross devices are biased from a fixed current that follows neither code.
+     - cal_code_quiet, cal_code_below and false_flags at every corner
+     - open: not built
+   * - W4
+     - An unlimited cross path makes a strike on one well raise the other sensor's alert.
+     - medium
+     - The cross signal is limited to about the largest switching excursion.
+     - function_tt and function_corners
+     - open: not built
+   * - W5
+     - With calibration at 131 cycles the row benches still take about 276 CPU minutes, against
+       the 240 that 30 minutes on 8 cores or 120 minutes on 2 cores allow.
+     - medium
+     - The CPU rate comes down as well (fewer BSIM4 instances, fewer rejected steps at the
+       bridges, benches no longer than their rows), each change compared on its figures.
+     - wall and CPU time of the landing run and each bench's CPU minutes in the README
+     - open: 432 user CPU minutes in the clean-clone run of 958485b, against the 240 aimed at

@@ -67,18 +67,17 @@ how long a raised threshold stays.
 
 ## Results
 
-The figures below come from the `.ci/run` of revision c129566 in a fresh clone, which ended
+The figures below come from the `.ci/run` of revision 958485b in a fresh clone, which ended
 SIGNOFF OPEN for both configurations. The N-sensor is simulated from its extracted layout, the
 P-sensor from its SPICE netlist, and the sky130_fd_sc_hd cells from their extracted layouts.
+model_agreement compares the Verilog-A model, fitted at each corner, with those transistors.
 A range gives the least and greatest of the five mismatch samples. "no flag" means that the
-flag had not risen when the run ended, and the bench window is the row's figure. "no value"
-means that the run gave none: the function runs at ss_cold and ff_cold had not finished when
-signoff's time-out of 30 minutes ended them.
+flag had not risen when the run ended, and the bench window is the row's figure.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | | | | |
-| function_corners | at least 1 | 1 | 1 | no value | no value | 1 |
+| function_corners | at least 1 | 1 | 1 | 0 | 1 | 1 |
 | detect_ratio_n | at most 0.8 | 0.77 | 1.76 | 3.67 | 0.59 | 0.67 |
 | detect_ratio_p | at most 0.8 | 3.32 | 4.41 | 1.80 | 0.96 | 2.71 |
 | false_flags (5 samples) | at most 0 | 0 | 0 | 0 to 1 | 0 | 0 |
@@ -88,11 +87,18 @@ signoff's time-out of 30 minutes ended them.
 | cal_code_quiet | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | cal_code_below | at least 1 | 1 | 1 | 1 | 0 | 1 |
 | supply_current | at most 50 uA | 31.1 | | | | |
-| model_agreement | at most 10 % | no model yet | | | | |
+| model_agreement | at most 10 % | 8.1 | 10.7 | 4.2 | 4.9 | 3.8 |
 | bulk_200k (stretch) | at least 1 | 0 | 0 | 0 | 0 | 0 |
 | logic_bench | at most 0 | 0 | | | | |
 | logic_reset | at most 0 | 0 | | | | |
-| flow_setup, flow_hold, flow_route | | no flow yet | | | | |
+| flow_setup | at least 0 ns | 0.567 | | | | |
+| flow_hold | at least 0 ns | 0.117 | | | | |
+| flow_route | at most 0 | 0 | | | | |
+
+The flow rows are the worse of the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners with a 5 % derate, on the routed logic (design note Logic flow). The function
+bench at ss_cold fails one check: the 500 uA, tf 30 ps NMOS-drain strike raises no alert at
+code 16, as latency_n finds no flag there.
 
 In the same run calibration gave codes 9, 9, 16, 11 and 16 (N) and 9, 7, 16, 10 and 5 (P) at tt,
 ss_hot, ss_cold, ff_cold and ff_hot. The sensitivity bench strikes twelve cases, and the worst
@@ -138,13 +144,13 @@ spines. `doc/nsensor_layout.png` is drawn from the GDS by `layout/plot.py` (`mak
 
 The wiring alone takes most of the decision node's budget of 5 fF, devices included, so the
 node is over its budget. On the extracted layout the block_latency bench (code 16) gives no flag
-at tt or ss_cold and 1.14 ns at ff_hot (clean-clone sign-off run of c129566), as listed in
+at tt or ss_cold and 1.14 ns at ff_hot (clean-clone sign-off run of 958485b), as listed in
 `signoff/pending`.
 
 `signoff/ebedge.toml` simulates the N-sensor from this layout in every whole-circuit row, and the
 P-sensor from its netlist. The body-tie straps and line loads of `cells/ebedge_pair.sp` stay,
 because they model wiring outside both sensors. With the extracted N-sensor the latency bench at
-tt calibrates to code 9 and gives latency_n 1.59 ns (clean-clone sign-off run of c129566),
+tt calibrates to code 9 and gives latency_n 1.59 ns (clean-clone sign-off run of 958485b),
 against code 10 and 0.91 ns on the schematic in a development run with the 2.5-cycle trial hold.
 The failure note Wiring load of the first drawn N-sensor gives the function and calibration
 figures of those development runs.
@@ -173,10 +179,13 @@ with numpy, scipy and pytest runs the measurements, and matplotlib draws the plo
 
 The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
 (false_flags bench at tt, sample 1, in an earlier sign-off run that keeps eight simulations
-going). The `.ci/run` of revision c129566 on a clean clone, on 8 cores, took 76 minutes of wall
-time, 3,957 s of it in the spec check of `signoff/ebedge.toml`. That is over the aim of 30
+going). The `.ci/run` of revision 958485b on a clean clone with an empty HOME, on 8 cores, took 68
+minutes of wall time and 432 minutes of user CPU time (`time .ci/run`), of which the spec check
+of `signoff/ebedge.toml` took 2,990 s and its planted faults 1,038 s. That is over the aim of 30
 minutes and the bound of 60, because every calibrating bench grew by 1.12 us with the 18.5-cycle
-trial hold, and the function bench (7.3 us) now takes the longest. The design note CPU time
+trial hold. The model bench takes about 6 CPU minutes a corner, 5 of them in its calibration, and
+the flow bench 3 minutes on one core. On a machine of 2 cores the same run would not fit CI's
+120 minutes. The design note CPU time
 profiles a whole-circuit run and compares simulator settings against the figures they must not
 move.
 
