@@ -3,16 +3,7 @@ import csv
 import pytest
 
 from ebedge import flip_map, sensitivity, spice
-
-VDD = 1.8
-
-
-def quiet(case):
-    found = {name: 0.0 for name in sensitivity.NAMES}
-    level = VDD if case.side == "n" else 0.0
-    for what in ("start", "low", "high", "end"):
-        found[f"{case.node}_{what}"] = level
-    return found
+from test_sensitivity import VDD, quiet
 
 
 def fake(charges, calls=None):
