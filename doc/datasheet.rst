@@ -371,8 +371,8 @@ Crossings
 Rows not met
    Every row that the table shows missed is open, and no release is cut while one is. The
    N-sensor's detection and latency rows carry three recorded attempts (design note Attempts at
-   detect_ratio_n) and the P-sensor's four (Attempts at latency_p). model_agreement carries two
-   (Attempts at model_agreement). function_corners, false_flags, cal_code_below and the block
+   detect_ratio_n) and the P-sensor's four (Attempts at latency_p). model_agreement carries three
+   (Attempts at model_agreement), of which the second stands with 10.7 % at ss_hot. function_corners, false_flags, cal_code_below and the block
    latency row carry fewer than three. Both sensors decide on their own well's excursion alone,
    which at the slow corners leaves no margin against the protected logic's own switching.
 

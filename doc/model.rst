@@ -174,8 +174,12 @@ are matched within 7.9 %. The P fit matches them only within 26.9 % at tt, and n
 end on their bounds (3 and 16.7 ps). The P-sensor's well takes about twice its static current at
 large excursions while it recovers from a strike and less than half of it near idle (the failure
 note Bulk current from the free well's recovery), which the model's single sink and return cannot
-follow, so the P figure rests on errors that partly cancel and is not yet robust. The attempts at
-this row are recorded in the note Attempts at model_agreement.
+follow, so the P figure rests on errors that partly cancel and is not yet robust. The state that
+the bulk node lacks is the return mirror's gate, which the excursion pulls down through the return
+devices. A third attempt added it and fitted it to the free well's recovery, which moved the P
+side's error from ss_hot to tt, because the P-sensor's decision path then no longer fitted its
+block runs (the failure note Model of the P-sensor's decision path). The three attempts at this
+row are recorded in the note Attempts at model_agreement.
 
 Planted fault
 -------------

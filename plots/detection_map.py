@@ -5,6 +5,12 @@ import csv
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ebedge import bench  # noqa: E402
+
 SIDES = ("n", "p")
 CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 MODEL_HEADER = ["side", "tf_ps", "i0_ua", "detected"]
@@ -160,8 +166,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except InputError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(lambda: main(sys.argv))

@@ -87,3 +87,76 @@ the P side, fitted to the free well's recovery, is the next step.
 The second attempt meets the row at four of the five corners, against two in the first attempt, and
 its worst corner is 10.7 % (ss_hot, P side), against 16.8 %. Its code stands (the design note Sensor
 model).
+
+Third attempt: the free well's recovery with a return-gate state
+----------------------------------------------------------------
+
+A probe of the P-sensor's internal nodes in a free-well strike at ss_hot (100 fF, 706 uA, code 7)
+found the state that the bulk node lacked. The return mirror's gate ``retbias`` falls by 22 mV
+while BULK falls by 85 mV, coupled through the drain-gate capacitance of the eight return devices,
+and its diode pulls it back within a few nanoseconds. While it is low the return carries more than
+its static current, and when it overshoots in the tail it carries less, which is the recovery
+current recorded in the failure note Bulk current from the free well's recovery. The replica gate
+moves by 9 mV in the same strike.
+
+The third attempt added that state to the model and fitted it to the recorded excursions:
+
+* in the model, a node ``gate`` that follows the excursion v through a high pass of time constant
+  ``tau_gate``, and a return current multiplied by exp(gate / ``v_gate``); at rest gate is 0, so
+  the static I-V and the idle point are unchanged;
+* in the fit, the excursions of the free-well strikes just above and just below the least detected
+  I0 on both capacitors (four waves a side), compared at 40 times from 10 ps to 10 ns after the
+  strike within 3 % of each wave's peak, against the model's bulk node integrated by backward
+  Euler under the same strike;
+* the fit in two stages: the decision path with the static I-V as before, then ``tau_gate``,
+  ``v_gate`` and ``c_well`` (starting from the bulk admittance) with the static I-V and the waves.
+
+The figures come from a development replay: the fit read the block runs of the clean-clone sign-off
+run of 958485b at each corner, the model's strikes on the held register were simulated again with
+the changed model, and the transistor figures are those of that run (N-sensor from its layout,
+P-sensor schematic, same codes).
+
+========= ======== ================ ================ ===========
+Corner    Codes    N                P                Error (%)
+          N, P
+========= ======== ================ ================ ===========
+tt        9, 9     214.1 / 229.1    759.4 / 662.0    14.7 missed
+ss_hot    9, 7     350.0 / 371.9    806.3 / 836.3    5.9 met
+ss_cold   16, 16   606.2 / 602.6    493.8 / 475.5    3.8 met
+ff_cold   11, 10   189.1 / 190.4    478.1 / 456.5    4.7 met
+ff_hot    16, 5    214.1 / 224.2    912.5 / 864.2    5.6 met
+========= ======== ================ ================ ===========
+
+On the N side the fit switched the new state off (``v_gate`` on its upper bound at every corner)
+and the figures stay within 1 % of the second attempt's. On the P side ``tau_gate`` came to 1.0 to
+2.6 ns and ``v_gate`` to 80 to 183 mV, and the fitted well capacitance to 90 to 105 fF against 111
+to 147 fF from the admittance at 100 MHz. The waves matched within 4.2 % of their peaks at ss_hot
+and 3.6 % at ss_cold, but only within 10.9 % at tt, 8.6 % at ff_hot and 26.4 % at ff_cold, where
+the transistors' tail recovers more slowly than the model's. The P side at ss_hot went from 10.7 to
+3.6 %, and the P side at tt from 8.1 to 14.7 %: the model now detects above the transistors there.
+The attempt was not adopted, since its worst corner (14.7 %) is worse than the second attempt's
+(10.7 %); the model and the fit of the second attempt stand.
+
+The cause lies in the P-sensor's decision path (the failure note Model of the P-sensor's decision
+path). In the second attempt the decision path's fit made up for the bulk node's error, and once
+the bulk node recovers as the transistors' does, the single integrator cannot meet the forced runs
+and the free-well strikes at once. At tt the P model's free well on 100 fF detects from 731 uA,
+against 587.5 uA on the transistors.
+
+What was learnt
+---------------
+
+The P-sensor's bulk node needs the return gate's state, and its decision path needs more than one
+integrator on an exponential comparator. In development fits of the P-sensor's decision path at tt
+(block runs of the same replay), a second integrator for the trip stage fitted the ramps and steps
+within 6.5 %, but not both free-well strikes, and a replica-gate state (a high pass of the excursion
+subtracted from the comparator's input) added to it brought the strikes within 0.5 % and 10.5 % of
+their trip margins while the steps went 40 % slow. The transistors raise FLAG 5.8 ns (100 fF) and
+7.0 ns (400 fF) after a just detected free-well strike, so the trip is decided late in a slow
+integration. A model of the P-sensor's decision path with its own trip stage and replica gate, each
+fitted to block runs that isolate it (the trip stage driven from a forced decision node, the
+replica gate from the AC of its coupling to BULK), is the next step, on the sensors that the
+cross-well cancellation brings.
+
+Of the three attempts the second has the best worst corner, 10.7 % at ss_hot, and is the figure
+that stands in the open item of the row.

@@ -21,4 +21,6 @@ tail, which the model's single sink and return cannot follow. In a development f
 runs of the model bench at ff_hot (revision d85ee14) the points drove i_sink and n_sink to their
 bounds, and the model detected the held-register strike from 709 uA against 859 uA of the
 transistors (17.4 % apart). The recovery points were not kept. The P-sensor's bulk node has a
-state that the model lacks, and which node holds it was not found.
+state that the model lacks. A later probe found it in the return mirror's gate, which the well's
+excursion pulls down through the return devices' drain-gate capacitance (the third attempt in the
+design note Attempts at model_agreement).
