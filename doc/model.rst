@@ -23,13 +23,30 @@ with the code:
 
    i_{cmp} = s\,(i_{base} + code \cdot i_{unit})\,e^{-v / (n_{cmp} V_T)}
 
+The replica gate follows a fast excursion in part. It is the comparator's gate, held by a large
+capacitor, and the excursion couples onto it through the comparator's own gate capacitance; its
+diode pulls it back. The model takes it as a high pass r of the excursion, and the comparator
+sees the excursion less ``k_replica`` of it:
+
+.. math::
+
+   \tau_{rep}\,\frac{dr}{dt} = \tau_{rep}\,\frac{dv}{dt} - r, \qquad
+   i_{cmp} = s\,(i_{base} + code \cdot i_{unit})\,e^{-(v - k_{rep}\, r) / (n_{cmp} V_T)}
+
+The return mirror's gate moves in the same way: the excursion pulls it through the drain-gate
+capacitance of the return devices, and its diode pulls it back. The model takes it as a second
+high pass g of the excursion, through ``tau_gate``, which multiplies the return current by
+exp(g / ``v_gate``).
+
 The bulk node balances the strike current that enters at the port against its capacitance, the
-sink, the return and the comparator:
+sink, the return, the comparator and the trip device, whose source also sits on the bulk node
+in the P-sensor:
 
 .. math::
 
    c_{well}\,\frac{dv}{dt} = i_{strike} - i_{sink}\left(e^{v/(n_{sink} V_T)} - 1\right)
-   - r_{ret}\, s\,(i_{base} + code \cdot i_{unit})\left(1 - e^{-v/v_{ret}}\right) + i_{cmp}
+   - r_{ret}\, s\,(i_{base} + code \cdot i_{unit})\left(1 - e^{-v/v_{ret}}\right) e^{g/v_{gate}}
+   + i_{cmp} + i_{trip\_dev}
 
 The return carries the comparator's idle current back out of the well. It shares the
 comparator's gate in both sensors, so it scales with the same code current, and its small-signal
@@ -43,18 +60,35 @@ It is clamped softly at 0 and at ``v_top`` by a conductance ``g_clamp`` with a k
 
    c_{dec}\,\frac{dv_{dec}}{dt} = s\,i_{load} - i_{cmp} + i_{clamp}(v_{dec})
 
-The latch state u is a bistable with stable points at 0 (cleared) and 1 (set). Its set drive
-rises as a tanh of width ``w_trip`` when the decision node passes ``v_trip``. FLAG follows the
-latch through a first-order lag ``tau_flag``, which stands for the trip stage and the flag
-driver of the transistors:
+The trip stage u integrates a drive that grows by e for each ``w_trip`` that the decision node
+has passed beyond ``v_trip`` and falls back at 1 / ``tau_trip`` below it. Its exponent x is held
+softly below ``x_cap`` = 8, and u is clamped at 0 and, far above its set level, at ``u_top`` = 2:
 
 .. math::
 
-   \tau_{latch}\,\frac{du}{dt} = \frac{1}{2}\left(\frac{\tanh(g(u - \tfrac12))}{\tanh(g/2)} + 1\right) - u
-   + set\,(1 - u) - clear\,u
+   x = \frac{v_{dec} - v_{trip}}{w_{trip}}, \qquad \tau_{trip}\,\frac{du}{dt} = e^{x} - 1
 
-The model has no CLR pin. A clear term of 4 exp(-t / ``t_power_on``) makes the cleared latch the
-only operating point and has faded within about 2 ns, before any bench moves the excursion.
+The trip device takes from the bulk node a current that grows with the same drive and saturates
+at ``trip_ratio`` = 3 times ``i_trip``:
+
+.. math::
+
+   i_{trip\_dev} = s\, i_{trip}\, \frac{e^{x}}{1 + e^{x} / r_{trip}}
+
+The latch state l is a bistable with stable points at 0 (cleared) and 1 (set). Its set drive
+rises as a tanh of width ``w_set`` when the trip stage passes ``trip_set`` = 0.5. FLAG follows the
+latch through a first-order lag ``tau_flag``, which stands for the flag driver of the
+transistors:
+
+.. math::
+
+   \tau_{latch}\,\frac{dl}{dt} = \frac{1}{2}\left(\frac{\tanh(g_l(l - \tfrac12))}{\tanh(g_l/2)} + 1\right) - l
+   + set\,(1 - l) - clear\,l
+
+The model has no CLR pin. A clear term of 4 exp(-t / ``t_power_on``) on the latch, the decision
+node and the trip stage makes the cleared, idle state the only operating point and has faded
+within about 2 ns, before any bench moves the excursion. Without it the trip device's current
+could hold the model in a tripped state at the operating point.
 
 Parameters
 ----------
@@ -70,24 +104,35 @@ sensor's own sink, return and comparator shape the excursion (``benches/model_fr
 ================ ====== ========================================================================
 Parameter        Unit   Block run that sets it
 ================ ====== ========================================================================
-c_well           F      bulk admittance at 100 MHz (``.ac``) at the idle excursion
-i_sink, n_sink   A, -   static bulk I-V (``.dc`` of the excursion, -40 to 250 mV), up to the
-                        calibrated code's trip level on the N side and over the whole sweep on
-                        the P side
-v_return         V      same I-V. The return ratio r_ret follows from it, so that the model's bulk
-                        current is zero at the measured idle excursion
 i_base, i_unit   A      slow ramps of the excursion (1 mV/ns) at codes 4, 8, 16, 24, 31 and the
-                        calibrated code, with the I-V for the absolute scale
+                        calibrated code, with the steps and free-well strikes below; their scale
+                        with i_load and c_decision from the static I-V and the free-well waves
 n_comparator     -      the same ramps, the steps and the free-well strikes
-i_load           A      the same ramps with the I-V
+k_replica,       -, s   the ramps against the steps and the free-well strikes, which move faster
+tau_replica             than the replica gate recovers
+i_load           A      the same ramps, steps and strikes
 c_decision       F      steps of the excursion (20 ps rise, 10 to 160 mV above the ramp's trip
                         level) and free-well strikes (BULK on 100 fF and on 400 fF, tr 5 ps and
                         tf 30 ps, each bisected for the least I0 that sets the latch)
+w_trip, tau_trip V, s   the steps and the free-well strikes, with their FLAG times
 tau_flag         s      the steps
+c_well           F      the free-well waves, starting from the bulk admittance at 100 MHz
+                        (``.ac``) at the idle excursion
+i_sink, n_sink   A, -   static bulk I-V (``.dc`` of the excursion, -40 to 250 mV) up to the
+                        calibrated code's trip level, and the free-well waves
+v_return         V      the same. The return ratio r_ret follows from it, so that the model's bulk
+                        current is zero at the measured idle excursion
+tau_gate, v_gate s, V   the free-well waves
+i_trip           A      the free-well waves, whose tail the trip device's current holds up
 ibias_nominal    A      1 uA, the bench bias of every block run, not fitted
 r_bias           ohm    500 kohm, not fitted (only the current in it counts)
-v_trip, v_top    V      0.5 and 1.0, fixed. Only c_decision x v_trip is fitted
-w_trip, w_clamp  V      10 and 5 mV, fixed
+v_trip, v_top    V      0.5 and 5, fixed. v_top lies beyond what a run reaches before the latch
+                        sets, so the fit's decision node has no upper clamp
+trip_set, u_top  -      0.5 and 2, fixed
+x_cap            -      8, fixed
+trip_ratio       -      3, fixed
+w_set            -      0.01, fixed
+w_clamp          V      5 mV, fixed
 g_clamp          S      10 mS, fixed, so the clamped node sits within 1 mV of 0 at idle
 latch_gain       -      4, fixed
 tau_latch        s      20 ps, fixed, well under tau_flag
@@ -101,18 +146,31 @@ so a DAC whose units are not binary weighted is represented only on average.
 Fit
 ---
 
-``ebedge/fit.py`` evaluates the same equations with the decision node clamped hard at 0 and the
-latch taken as a fixed delay after the trip, and fits the nine parameters with
-``scipy.optimize.least_squares`` to three groups of residuals at once: the static bulk current
-(2 % of each point's own current plus 20 nA, because the small currents near idle decide how the
-well recovers), the FLAG times of the ramps and steps (5 % of the time from the start
-of the movement, plus 20 ps), and for each free-well strike the largest charge on the decision
-node over the charge that trips it, which must be 1 (within 1 %). Each free-well strike enters the
-fit as the bulk excursion that the transistors recorded at the least detected I0, from 1 ns before
-the strike, and the bench stops if the free well does not rest within 2 mV of the sweep's idle
-excursion. The model's comparator must also exceed its load by 0.1 % at the idle excursion, as the
-calibrated sensor is quiet there. Nothing is typed in or kept between runs. Every corner's bench
-runs its own blocks and its own fit.
+``ebedge/fit.py`` evaluates the same equations and fits them with
+``scipy.optimize.least_squares`` in two stages.
+
+The first stage fits the decision path (i_base, i_unit, n_comparator, k_replica, tau_replica,
+i_load, c_decision, w_trip, tau_trip, tau_flag) to forced excursions, on which the bulk node's
+own parameters have no effect. The decision node and the trip stage are integrated with hard
+clamps at 0 on a grid of 2000 points, and the latch is taken as a fixed delay after the trip
+stage reaches its set level. The residuals are the FLAG times of the ramps, the steps and the
+free-well strikes (5 % of the time from the start of the movement, plus 20 ps), and for each
+free-well strike how near it comes to setting the latch, which must be 1 (within 1 %): half the
+decision node's peak over v_trip, up to one, plus half the trip stage's peak over its set level.
+Each free-well strike enters as the bulk excursion that the transistors recorded at the least
+detected I0, from 1 ns before the strike, with the time FLAG rose, and the bench stops if the free
+well does not rest within 2 mV of the sweep's idle excursion. The model's comparator must also
+exceed its load by 0.1 % at the idle excursion, as the calibrated sensor is quiet there.
+
+The forced runs fix the decision path's currents and capacitance only in their ratios. The second
+stage fits that one scale together with the bulk node (i_sink, n_sink, v_return, i_trip, tau_gate,
+v_gate, c_well) to the static bulk current below the trip level (2 % of each point's own current
+plus 20 nA, because the small currents near idle decide how the well recovers) and to the
+free-well waves: the excursions recorded in the strikes just above and just below the least
+detected I0 on both capacitors, compared at 40 times from 10 ps to 10 ns after the strike within
+3 % of each wave's peak with the model's free well, integrated by backward Euler under the same
+strike. Nothing is typed in or kept between runs. Every corner's bench runs its own blocks and its
+own fit.
 
 The free-well strikes carry the most weight on purpose. The calibrated code leaves the sensor only
 about 1 mV below its static threshold at idle (N side, tt), so the least detected strike is decided
@@ -120,16 +178,13 @@ by the tail of the well's recovery, where the comparator is barely below its loa
 nanosecond or more. The steps alone fix the delay at large overdrive and miss that regime
 (the failure note Model fitted to steps alone). Forced pulses of a chosen shape made the fit follow
 a shape that the strike does not repeat (the failure note Model agreement and the shape of the
-fitted pulses), and the recorded excursions of the free well remove that choice. The bench prints
-the free-well thresholds (``free_i0_*``) and the worst relative error of the ramps' and steps' FLAG
-times (``fit_error_pct``).
-
-The P-sensor's fit takes the whole static sweep. Its well takes far more current at large
-excursions than the sweep below the trip level extrapolates to, and with that part alone the model
-detected the held-register strike 15.9 % below the transistors at ss_hot (the failure note P-sensor
-fit on its I-V below the trip level). The N-sensor's fit keeps to the sweep below its trip level,
-where the decision path leaves the bulk node alone, because the whole sweep moved its figure at tt
-from 5.9 to 10.7 %.
+fitted pulses), and the recorded excursions of the free well remove that choice. The P-sensor
+decides late in a slow second stage: it raises FLAG 5.8 ns after a just detected strike on 100 fF
+at tt, and its trip device holds the well's tail up while it does, which is why the model has a
+trip stage and a trip device current (the failure note Model of the P-sensor's decision path).
+The bench prints the free-well thresholds (``free_i0_*``), the worst relative error of the ramps'
+and steps' FLAG times (``fit_error_pct``) and the worst error of the free-well waves over their
+peaks (``wave_error_pct``).
 
 Comparison with the transistors
 -------------------------------

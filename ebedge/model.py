@@ -21,11 +21,6 @@ FREE_FALL, FREE_AFTER, FREE_STEPS = 30e-12, 10e-9, 6
 FREE_LEAD = 1e-9
 FREE_IDLE = 2e-3
 SWEEP = (-0.04, 0.25, 0.002)
-# sides whose fit takes the whole I-V. The P-sensor's well takes far more current at large
-# excursions, in a recovery as well as in the sweep, than its I-V below the trip level extrapolates
-# to. The N-sensor's fit keeps to the I-V below its trip level, where the decision path leaves the
-# bulk node alone.
-WHOLE_SWEEP = "p"
 AC_FREQUENCY = 100e6
 
 FALL = 30e-12
@@ -154,10 +149,18 @@ def free_corners(time, excursion, strike, idle):
     return ((0.0, float(excursion[keep][0])), *zip(time[keep].tolist(), excursion[keep].tolist()))
 
 
+def free_wave(path, side, vdd, peak, well):
+    """The recorded excursion of a free-well strike as a fit.Wave, from FREE_LEAD before it."""
+    time, excursion = excursion_of(path, side, vdd)
+    keep = time >= STEP_START - FREE_LEAD
+    return fit.Wave(peak, FREE_FALL, well, STEP_START, time[keep], excursion[keep])
+
+
 def free_strikes(folder, side, code, idle, vdd):
-    """One fit.Run a free-well capacitance: the excursion of the strike at the least I0 (found to
-    FREE_STEPS bisections) that FLAG rose to."""
-    count, found = 0, []
+    """Free-well strikes at each capacitance, bisected to FREE_STEPS for the least I0 that FLAG
+    rises to: one fit.Run a capacitance with the excursion and FLAG time at that I0, and the
+    fit.Wave of the strikes just above and just below it."""
+    count, found, waves = 0, [], []
 
     def detected(peak, well):
         nonlocal count
@@ -172,10 +175,11 @@ def free_strikes(folder, side, code, idle, vdd):
         if flag == "high":
             raise spice.SimulationError(f"{side} side: FLAG high before the free-well strike at code {code}")
         files[peak] = folder / f"{name}_bulk.txt"
+        flags[peak] = flag
         return flag is not None
 
     for well in FREE_WELLS:
-        files = {}
+        files, flags = {}, {}
         try:
             low, high = search.bracket(lambda peak: detected(peak, well), GRID, START)
             low, high = search.threshold(lambda peak: detected(peak, well), low, high, FREE_STEPS)
@@ -183,9 +187,10 @@ def free_strikes(folder, side, code, idle, vdd):
             raise spice.SimulationError(f"{side} side: free-well strikes on {well * 1e15:g} fF are not bracketed "
                                         f"between {GRID[0] * 1e6:g} uA and {GRID[-1] * 1e6:g} uA ({error})") from None
         corners = free_corners(*excursion_of(files[high], side, vdd), STEP_START, idle)
-        found.append(fit.Run(corners, code, None, STEP_START + FREE_AFTER))
+        found.append(fit.Run(corners, code, flags[high], STEP_START + FREE_AFTER))
+        waves += [free_wave(files[peak], side, vdd, peak, well) for peak in (low, high)]
         bench.show(f"free_i0_{side}_{round(well * 1e15)}ff_ua", high * 1e6)
-    return found
+    return found, waves
 
 
 def fitted(folder, side, code, vdd, temp):
@@ -199,12 +204,12 @@ def fitted(folder, side, code, vdd, temp):
         raise spice.SimulationError(f"{side} side flags at idle at its calibrated code {code}")
     tripped = float(np.interp(at_code[0].flag_time, *np.array(at_code[0].corners).T))
     step_runs = steps(folder, side, code, idle, tripped, vdd)
-    pulse_runs = free_strikes(folder, side, code, idle, vdd)
-    kept = excursion <= (np.inf if side in WHOLE_SWEEP else tripped)
-    data = fit.Data(excursion[kept], current[kept], code, ramp_runs + step_runs, pulse_runs, idle)
-    params, worst = fit.fit(data, temp)
-    params["c_well"] = c_well
-    return params, {"idle_mv": idle * 1e3, "trip_mv": tripped * 1e3, "fit_error_pct": worst * 100}
+    pulse_runs, waves = free_strikes(folder, side, code, idle, vdd)
+    # the static I-V below the trip level, where the decision node rests on its clamp
+    kept = excursion <= tripped
+    data = fit.Data(excursion[kept], current[kept], code, ramp_runs + step_runs, pulse_runs, idle, waves, c_well)
+    params, worst, wave_worst = fit.fit(data, temp)
+    return params, {"idle_mv": idle * 1e3, "trip_mv": tripped * 1e3, "fit_error_pct": worst * 100, "wave_error_pct": wave_worst * 100}
 
 
 def show_params(side, params, notes):

@@ -88,33 +88,30 @@ The second attempt meets the row at four of the five corners, against two in the
 its worst corner is 10.7 % (ss_hot, P side), against 16.8 %. Its code stands (the design note Sensor
 model).
 
-Third attempt: the free well's recovery with a return-gate state
-----------------------------------------------------------------
+Third attempt: the P-sensor's own states
+----------------------------------------
 
-A probe of the P-sensor's internal nodes in a free-well strike at ss_hot (100 fF, 706 uA, code 7)
-found the state that the bulk node lacked. The return mirror's gate ``retbias`` falls by 22 mV
-while BULK falls by 85 mV, coupled through the drain-gate capacitance of the eight return devices,
-and its diode pulls it back within a few nanoseconds. While it is low the return carries more than
-its static current, and when it overshoots in the tail it carries less, which is the recovery
-current recorded in the failure note Bulk current from the free well's recovery. The replica gate
-moves by 9 mV in the same strike.
+Probes of the P-sensor's internal nodes found the states that the model lacked. In a free-well
+strike at ss_hot (100 fF, 706 uA, code 7) the return mirror's gate ``retbias`` falls by 22 mV while
+BULK falls by 85 mV, coupled through the drain-gate capacitance of the eight return devices, and
+its diode pulls it back within a few nanoseconds; while it is low the return carries more than its
+static current, and when it overshoots in the tail it carries less, which is the recovery current
+of the failure note Bulk current from the free well's recovery. The replica gate follows about
+10 % of the excursion and recovers far more slowly than the strike. In a forced replay of the
+recorded excursion of the least detected free-well strike at tt (100 fF, 587.5 uA) the decision
+node falls only about 115 mV below BULK over 3 ns, the trip node rises slowly to the set
+inverter's level, and FLAG rises 5.7 ns after the strike; the same excursion scaled by 0.97 raises
+no FLAG. At ff_cold the trip device, whose source is on BULK, takes 1.8 uA from the well while its
+stage holds, against 0.24 uA at idle, and holds the well's tail up near 34 mV for several
+nanoseconds.
 
-The third attempt added that state to the model and fitted it to the recorded excursions:
-
-* in the model, a node ``gate`` that follows the excursion v through a high pass of time constant
-  ``tau_gate``, and a return current multiplied by exp(gate / ``v_gate``); at rest gate is 0, so
-  the static I-V and the idle point are unchanged;
-* in the fit, the excursions of the free-well strikes just above and just below the least detected
-  I0 on both capacitors (four waves a side), compared at 40 times from 10 ps to 10 ns after the
-  strike within 3 % of each wave's peak, against the model's bulk node integrated by backward
-  Euler under the same strike;
-* the fit in two stages: the decision path with the static I-V as before, then ``tau_gate``,
-  ``v_gate`` and ``c_well`` (starting from the bulk admittance) with the static I-V and the waves.
-
-The figures come from a development replay: the fit read the block runs of the clean-clone sign-off
-run of 958485b at each corner, the model's strikes on the held register were simulated again with
-the changed model, and the transistor figures are those of that run (N-sensor from its layout,
-P-sensor schematic, same codes).
+A first step added only the return gate (a high pass of the excursion that multiplies the return
+current) and fitted it to the free-well excursions. In a development replay (the fit read the
+block runs of the clean-clone sign-off run of 958485b at each corner, and the model's strikes on
+the held register were simulated again with the changed model) it met ss_hot, ss_cold, ff_cold and
+ff_hot, and missed tt with 14.7 % on the P side, because the P-sensor's decision path no longer fitted
+its block runs once the bulk node recovered as the transistors' does (the failure note Model of the
+P-sensor's decision path).
 
 ========= ======== ================ ================ ===========
 Corner    Codes    N                P                Error (%)
@@ -127,36 +124,51 @@ ff_cold   11, 10   189.1 / 190.4    478.1 / 456.5    4.7 met
 ff_hot    16, 5    214.1 / 224.2    912.5 / 864.2    5.6 met
 ========= ======== ================ ================ ===========
 
-On the N side the fit switched the new state off (``v_gate`` on its upper bound at every corner)
-and the figures stay within 1 % of the second attempt's. On the P side ``tau_gate`` came to 1.0 to
-2.6 ns and ``v_gate`` to 80 to 183 mV, and the fitted well capacitance to 90 to 105 fF against 111
-to 147 fF from the admittance at 100 MHz. The waves matched within 4.2 % of their peaks at ss_hot
-and 3.6 % at ss_cold, but only within 10.9 % at tt, 8.6 % at ff_hot and 26.4 % at ff_cold, where
-the transistors' tail recovers more slowly than the model's. The P side at ss_hot went from 10.7 to
-3.6 %, and the P side at tt from 8.1 to 14.7 %: the model now detects above the transistors there.
-The attempt was not adopted, since its worst corner (14.7 %) is worse than the second attempt's
-(10.7 %); the model and the fit of the second attempt stand.
+The third attempt's model (the design note Sensor model) has, in one set of equations for both
+sensors:
 
-The cause lies in the P-sensor's decision path (the failure note Model of the P-sensor's decision
-path). In the second attempt the decision path's fit made up for the bulk node's error, and once
-the bulk node recovers as the transistors' does, the single integrator cannot meet the forced runs
-and the free-well strikes at once. At tt the P model's free well on 100 fF detects from 731 uA,
-against 587.5 uA on the transistors.
+* the return gate, a high pass of the excursion through ``tau_gate`` that multiplies the return
+  current by exp(g / ``v_gate``);
+* the replica gate, a high pass of the excursion through ``tau_replica`` of which ``k_replica`` is
+  taken off the comparator's input;
+* a trip stage after the decision node, which integrates exp((v_dec - v_trip) / ``w_trip``) - 1
+  over ``tau_trip`` and sets the latch at half way;
+* the trip device's current ``i_trip`` out of the bulk node, growing with the same drive and
+  saturating at three times ``i_trip``;
+* a fading clear on the decision node and the trip stage as well as the latch, so that the idle
+  state is the only operating point (the failure note Model that flags at its operating point).
+
+Its fit has two stages. The decision path is fitted to the forced runs alone (ramps, steps, and
+the recorded free-well excursions with their FLAG times and their margin to the latch), which no
+longer share the comparator's parameters with the static I-V. The bulk node, with the one scale of
+the decision path's currents that the forced runs leave open, is then fitted to the static I-V
+below the trip level on both sides and to the free-well waves.
+
+In the development replay of the block runs of the clean-clone sign-off run of 958485b:
+
+========= ======== ================ ================ ===========
+Corner    Codes    N                P                Error (%)
+          N, P
+========= ======== ================ ================ ===========
+tt        9, 9     225.0 / 229.1    643.8 / 662.0    2.7 met
+ss_hot    9, 7     362.5 / 371.9    812.5 / 836.3    2.9 met
+ss_cold   16, 16   621.9 / 602.6    465.6 / 475.5    3.2 met
+ff_cold   11, 10   191.4 / 190.4    450.0 / 456.5    1.4 met
+ff_hot    16, 5    217.2 / 224.2    837.5 / 864.2    3.1 met
+========= ======== ================ ================ ===========
+
+SIGNOFF_FIGURES
 
 What was learnt
 ---------------
 
-The P-sensor's bulk node needs the return gate's state, and its decision path needs more than one
-integrator on an exponential comparator. In development fits of the P-sensor's decision path at tt
-(block runs of the same replay), a second integrator for the trip stage fitted the ramps and steps
-within 6.5 %, but not both free-well strikes, and a replica-gate state (a high pass of the excursion
-subtracted from the comparator's input) added to it brought the strikes within 0.5 % and 10.5 % of
-their trip margins while the steps went 40 % slow. The transistors raise FLAG 5.8 ns (100 fF) and
-7.0 ns (400 fF) after a just detected free-well strike, so the trip is decided late in a slow
-integration. A model of the P-sensor's decision path with its own trip stage and replica gate, each
-fitted to block runs that isolate it (the trip stage driven from a forced decision node, the
-replica gate from the AC of its coupling to BULK), is the next step, on the sensors that the
-cross-well cancellation brings.
+The P-sensor decides late, in a slow second stage whose device also loads the well, and its
+comparator's gate and its return's gate both move with a fast excursion. A model of one integrator
+on an exponential comparator could match the P-sensor's detection only where errors in the bulk
+node and in the decision path cancelled. Fitting the decision path to forced runs alone, and the
+bulk node to the recorded recovery of the free well, separates the two: each stage is checked on
+the runs that isolate it. The N-sensor needed none of the new states (its return gate is switched
+off by the fit), and its figures moved by less than 4 points.
 
-Of the three attempts the second has the best worst corner, 10.7 % at ss_hot, and is the figure
-that stands in the open item of the row.
+The more faithful model also follows the planted fault on the P-sensor's replica capacitor, which
+the second attempt's model failed (see the design note Sensor model, Planted fault).

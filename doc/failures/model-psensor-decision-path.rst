@@ -24,6 +24,8 @@ slow. The transistors raise FLAG 5.8 ns and 7.0 ns after a just detected free-we
 about 2 ns for a step 160 mV above the trip level, so the trip is decided late in a slow second
 stage.
 
-Fix: not found in this attempt; the model and fit of the second attempt stand. The next step is a
-P-sensor decision path with its own trip stage and replica gate, each fitted to a block run that
-isolates it.
+Fix: the decision path is fitted to the forced runs alone, so the static I-V no longer fixes the
+comparator's slope, and the model gains a replica-gate state in front of the comparator, a trip
+stage whose drive grows exponentially with the decision node's swing, and the trip device's
+current out of the well, which the free-well waves fit with the bulk node. In the development
+replay the P side then agreed within 3.2 % at every corner.
