@@ -293,14 +293,15 @@ on the transistors at tf 10, 30 and 60 ps (the master-latch node a_466_413 by it
 the xor2_1 output d3 by its crossing of VDD/2, the lower of the two). The grid has 11 points of I0 (150 to 650 uA) by 11 of tf (10 to 60 ps), so the
 model's boundary is resolved to 50 uA and 5 ps, and a fall time with no boundary has an
 undetected point at 650 uA. At tf 30 ps the model flags an NMOS-drain strike from 250 uA at tt,
-350 uA at ss_hot, 650 uA at ss_cold, 200 uA at ff_cold and 250 uA at ff_hot, against flips from
-331, 275, 234, 384 and 413 uA. A PMOS-drain strike at tf 30 ps is flagged within the grid only at
-ss_cold (500 uA) and ff_cold (450 uA), against flips from 468, 331, 353, 631 and 575 uA. Neither
-side flags a strike of tf 10 ps within the grid at any corner. The map comes from ``make map``
-(the ``model_map`` bench on revision 3500e75, the ``flip_map`` bench on revision 49aaae2, which
-differ in no file that either bench reads), with the N-sensor from its extracted layout and the
-P-sensor from its netlist. Where the model and the transistors differ, the transistors decide
-(``model_agreement`` row).
+400 uA at ss_hot, 650 uA at ss_cold, 200 uA at ff_cold and 250 uA at ff_hot, against flips from
+331, 275, 234, 384 and 413 uA. A PMOS-drain strike at tf 30 ps is flagged within the grid at tt
+(650 uA), ss_cold (500 uA) and ff_cold (450 uA), and not at ss_hot or ff_hot, against flips from
+468, 331, 353, 631 and 575 uA. Neither side flags a strike of tf 10 ps within the grid at any
+corner. The map comes from ``make map``: the ``model_map`` bench on revision 6967390 with the
+model of the third attempt at model_agreement, and the ``flip_map`` bench on revision 49aaae2,
+whose transistor netlists and benches are the same in both revisions. The N-sensor is from its
+extracted layout and the P-sensor from its netlist. Where the model and the transistors differ,
+the transistors decide (``model_agreement`` row).
 
 Threshold against temperature
 -----------------------------
@@ -311,31 +312,35 @@ The threshold is the least I0 at tf 30 ps that is flagged after calibration at t
 temperature, from the model and from the transistors, with the codes that calibration gave.
 Each process corner keeps its own supply and passives (tt at 1.8 V, ss at 1.62 V with high
 passives, ff at 1.98 V with low passives). The figures come from ``make temp-sweep`` (the
-``model`` bench at tt, ss_hot and ff_hot with ``--at temp=-40,0,27,85,125``, revision 3500e75),
+``model`` bench at tt, ss_hot and ff_hot with ``--at temp=-40,0,27,85,125``, revision 6967390),
 N-sensor from its extracted layout, P-sensor from its netlist. Each I0 column gives the model's figure, then the transistors'.
 
 ============ ====== ====== ====== ============= =============
 Process      Temp   Code N Code P N I0 (uA)     P I0 (uA)
 ============ ====== ====== ====== ============= =============
-tt, 1.8 V    -40 C  9      12     227, 228      591, 492
-tt, 1.8 V    0 C    9      10     220, 219      644, 573
-tt, 1.8 V    27 C   9      9      216, 229      716, 662
-tt, 1.8 V    85 C   10     7      256, 263      806, 810
-tt, 1.8 V    125 C  11     6      294, 309      894, 909
-ss, 1.62 V   -40 C  16     16     628, 603      462, 476
-ss, 1.62 V   0 C    10     13     355, 373      581, 604
-ss, 1.62 V   27 C   9      11     319, 331      578, 608
-ss, 1.62 V   85 C   9      9      381, 409      838, 919
-ss, 1.62 V   125 C  9      7      350, 372      747, 836
-ff, 1.98 V   -40 C  11     10     198, 190      434, 457
-ff, 1.98 V   0 C    11     9      178, 183      600, 644
-ff, 1.98 V   27 C   12     8      193, 196      750, 720
-ff, 1.98 V   85 C   14     6      205, 217      819, 804
-ff, 1.98 V   125 C  16     5      216, 224      850, 864
+tt, 1.8 V    -40 C  9      12     236, 226      488, 496
+tt, 1.8 V    0 C    9      10     217, 218      556, 572
+tt, 1.8 V    27 C   9      9      225, 229      644, 662
+tt, 1.8 V    85 C   10     7      259, 264      781, 812
+tt, 1.8 V    125 C  11     6      297, 309      881, 906
+ss, 1.62 V   -40 C  16     16     622, 604      466, 479
+ss, 1.62 V   0 C    10     13     378, 376      588, 604
+ss, 1.62 V   27 C   9      11     347, 333      591, 607
+ss, 1.62 V   85 C   9      9      491, 409      881, 916
+ss, 1.62 V   125 C  9      7      362, 373      812, 835
+ff, 1.98 V   -40 C  11     10     191, 190      450, 458
+ff, 1.98 V   0 C    11     9      177, 182      634, 645
+ff, 1.98 V   27 C   -      -      no figure     no figure
+ff, 1.98 V   85 C   14     6      209, 218      788, 810
+ff, 1.98 V   125 C  16     5      217, 223      838, 861
 ============ ====== ====== ====== ============= =============
 
-The P-sensor's model is 20 % above the transistors at tt and -40 C and 12 % at tt and 0 C, so
-below 27 C at tt the transistor figure is the one to use. Elsewhere the two agree within 11 %.
+The model and the transistors agree within 4.2 % everywhere but at ss and 85 C, where the N model
+detects from 491 uA against 409 uA of the transistors (20.0 %); the transistor figure is the one to
+use there. At ff and 27 C the run stopped: ngspice gave up on a time step ("Timestep too small")
+0.24 ns into the N model's first strike, so that temperature has no figure and the plot leaves it
+out (the failure note Model strike that stops on a time step). The plot is drawn from the other 14
+runs.
 
 Area
 ----

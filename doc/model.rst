@@ -200,52 +200,30 @@ I0 is found on an octave grid from 12.5 uA to 3.2 mA and seven bisections. The t
 bracketed by 1/1.2 and 1.2 times the model's answer, widened where that does not hold, and bisected
 five times. Each side reports the upper end of its bracket.
 
-The figures below come from ``signoff sim signoff/ebedge.toml model --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`` on revision cce42e1, with the N-sensor from its extracted
-layout and the P-sensor from its schematic. I0 is the least detected strike in uA. The model meets
-the specification's 10 % at tt, ss_cold, ff_cold and ff_hot and misses it at ss_hot, by the P side.
+MODEL_FIGURES
 
-========= ======== ============== ============== ====== ============== ============== ====== ===========
-Corner    Codes    N model        N transistors  N (%)  P model        P transistors  P (%)  model_error
-          N, P                                                                              _pct
-========= ======== ============== ============== ====== ============== ============== ====== ===========
-tt        9, 9     215.6          229.1          5.9    715.6          662.0          8.1    8.1
-ss_hot    9, 7     350.0          371.9          5.9    746.9          836.3          10.7   10.7
-ss_cold   16, 16   628.1          602.6          4.2    462.5          475.5          2.7    4.2
-ff_cold   11, 10   198.4          190.4          4.2    434.4          456.5          4.9    4.9
-ff_hot    16, 5    215.6          224.2          3.8    850.0          864.2          1.6    3.8
-========= ======== ============== ============== ====== ============== ============== ====== ===========
+A development run of the model bench at tt on revision cce42e1 took 5.8 CPU minutes (user and
+system time of ``signoff sim``), 5 of them in its calibration; the two-stage fit adds 10 to 60 s a
+side.
 
-At tt the idle excursions are 19.24 mV (N) and 24.19 mV (P), the ramps' trip levels at the
-calibrated code 26.46 and 51.00 mV, and c_well 58.4 and 112.4 fF. The transistors detect the
-free-well strikes from 212.5 uA (N, 100 fF), 271.9 uA (N, 400 fF), 587.5 uA (P, 100 fF) and
-925.0 uA (P, 400 fF). A repeat of the tt run alone on revision a507b20, which changes only
-comments, gave the same figures and took 5.8 CPU minutes (user and system time of ``signoff
-sim``). A development copy of the bench that skips the calibration took 2.6 of them on revision
-d85ee14, for the block runs, the fits and the strikes.
-
-No parameter of the N fit ends on a bound at tt (n_comparator is 1.85), and the ramps' FLAG times
-are matched within 7.9 %. The P fit matches them only within 26.9 % at tt, and n_sink and tau_flag
-end on their bounds (3 and 16.7 ps). The P-sensor's well takes about twice its static current at
-large excursions while it recovers from a strike and less than half of it near idle (the failure
-note Bulk current from the free well's recovery), which the model's single sink and return cannot
-follow, so the P figure rests on errors that partly cancel and is not yet robust. The state that
-the bulk node lacks is the return mirror's gate, which the excursion pulls down through the return
-devices. A third attempt added it and fitted it to the free well's recovery, which moved the P
-side's error from ss_hot to tt, because the P-sensor's decision path then no longer fitted its
-block runs (the failure note Model of the P-sensor's decision path). The three attempts at this
-row are recorded in the note Attempts at model_agreement.
+The fitted parameters show what each sensor needs. On the N side the fit switches the return gate
+off (``v_gate`` on its upper bound of 9 V at tt, ff_cold and ff_hot), and the trip device's
+current stays small. On the P side the return gate recovers within 1 to 3 ns, the replica gate
+follows a fraction of a fast excursion, and the trip device's current holds the well's tail up as
+it does in the transistors. The ramps' FLAG times, which the fit weighs with the steps and the
+strikes, are matched less closely than the strikes on some corners (``fit_error_pct``), since the
+code law is linear and the ramps run at codes far from the calibrated one.
 
 Planted fault
 -------------
 
 ``tests/faults/psensor_replica_cap_on_bulk.patch`` ties the P-sensor's replica holding capacitor
-to BULK in place of VDD, so the comparator's gate follows the bulk excursion. The fitted threshold
-rises and the model no longer follows the transistors. On a patched copy of revision cce42e1 the
-model bench at tt (``signoff sim signoff/ebedge.toml model --corner tt``) calibrated to codes 9 and
-9 as before and gave 893.8 uA (model) against 1031.5 uA (transistors) on the P side, a
-model_error_pct of 13.4 %. signoff can judge the fault only once model_agreement passes at every
-corner.
+to BULK in place of VDD, so the comparator's gate follows the bulk excursion. The P-sensor's least
+detected strike rises by about half. With the second attempt's model (revision cce42e1) the model
+no longer followed the transistors: at tt it gave 893.8 uA against 1031.5 uA on the P side, a
+model_error_pct of 13.4 %. The present model has a replica-gate state of its own and follows the
+fault within 5 % at tt, ss_cold, ff_cold and ff_hot, but at ss_hot its fitted P model detects
+nothing up to 3.2 mA, so model_agreement has no figure there and the row fails. FAULT_FIGURES
 
 Detection map
 -------------
