@@ -107,7 +107,7 @@ The table gives every row of the specification at every sign-off corner: tt (1.8
 ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
 125 C). Unless a row says otherwise, the N-sensor is simulated from its extracted layout, the
 P-sensor from its netlist and the protected logic's kit cells from their extracted layouts, with
-the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone ``.ci/run`` of revision 958485b. A range
+the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone ``.ci/run`` of revision 06c059d. A range
 gives the least and greatest of the five mismatch samples. "no flag" means that the flag had not
 risen when the bench's window ended, and "no value" that the run gave none.
 
@@ -213,11 +213,11 @@ risen when the bench's window ended, and "no value" that the run gave none.
      - transistors
    * - Model against transistors, least detected I0 at tf 30 ps
      - at most 10 %
-     - 8.1
-     - 10.7
-     - 4.2
-     - 4.9
-     - 3.8
+     - 2.7
+     - 2.7
+     - 3.0
+     - 1.6
+     - 2.7
      - model and transistors
    * - Detection through 200 kohm (stretch)
      - at least 1
@@ -376,8 +376,8 @@ Crossings
 Rows not met
    Every row that the table shows missed is open, and no release is cut while one is. The
    N-sensor's detection and latency rows carry three recorded attempts (design note Attempts at
-   detect_ratio_n) and the P-sensor's four (Attempts at latency_p). model_agreement carries three
-   (Attempts at model_agreement), of which the second stands with 10.7 % at ss_hot. function_corners, false_flags, cal_code_below and the block
+   detect_ratio_n) and the P-sensor's four (Attempts at latency_p). model_agreement is met by the
+   third of its three attempts (Attempts at model_agreement). function_corners, false_flags, cal_code_below and the block
    latency row carry fewer than three. Both sensors decide on their own well's excursion alone,
    which at the slow corners leaves no margin against the protected logic's own switching.
 

@@ -6,7 +6,7 @@ second gave cases S1 to S6. The first landing's own runs gave V1 to V8, and the 
 revisions were reviewed again, giving Q1 to Q5 and W1 to W5. Each row below states the failing case, its severity, the fix taken
 (or the reason for none), the test or run that covers it and the status of that run. A status
 names the run that produced it. Unless it says otherwise, that is the clean-clone sign-off run of
-revision 958485b, with the N-sensor from its extracted layout, the P-sensor from its netlist and
+revision 06c059d, with the N-sensor from its extracted layout, the P-sensor from its netlist and
 the kit cells from their extracted layouts.
 
 First review
@@ -106,7 +106,7 @@ First review
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - 84 CPU s per simulated microsecond (earlier sign-off run); .ci/run on a clean clone of 958485b took 68 minutes on 8 cores
+     - 84 CPU s per simulated microsecond (earlier sign-off run); .ci/run on a clean clone of 06c059d took 80 minutes on 8 cores
 
 Second review
 -------------
@@ -215,7 +215,7 @@ V8.
        Attempts at latency_p.
      - detect_ratio_n and detect_ratio_p over twelve struck cases, latency_n and latency_p, at
        every corner
-     - open: detect_ratio_n 0.77, 1.76, 3.67, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.80, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.59 ns, no flag, no flag, 0.97 ns, 1.20 ns; latency_p no flag at every corner (clean-clone sign-off run of 958485b, N-sensor from its layout); three attempts at the N side and four at the P side recorded
+     - open: detect_ratio_n 0.77, 1.76, 3.67, 0.59, 0.67 and detect_ratio_p 3.32, 4.41, 1.80, 0.96, 2.71 at tt, ss_hot, ss_cold, ff_cold, ff_hot; latency_n 1.59 ns, no flag, no flag, 0.97 ns, 1.20 ns; latency_p no flag at every corner (clean-clone sign-off run of 06c059d, N-sensor from its layout); three attempts at the N side and four at the P side recorded
    * - V2
      - The P-sensor netlist was written by a script.
      - medium
@@ -236,7 +236,7 @@ V8.
        calibrates fails with a message when busy has not fallen. The restart's waveform is in
        the failure note on calibration restarts.
      - logic bench, cal_code_quiet, cal_code_below and false_flags at every corner
-     - cal_code_quiet met at every corner; cal_code_below met at tt, ss_hot, ss_cold and ff_hot, missed at ff_cold, where the N trial at code 9 flags on a switching edge after a clear that took; false_flags 1 in ss_cold samples 3 and 4, 0 in the other 23 samples (clean-clone sign-off run of 958485b, N-sensor from its layout)
+     - cal_code_quiet met at every corner; cal_code_below met at tt, ss_hot, ss_cold and ff_hot, missed at ff_cold, where the N trial at code 9 flags on a switching edge after a clear that took; false_flags 1 in ss_cold samples 3 and 4, 0 in the other 23 samples (clean-clone sign-off run of 06c059d, N-sensor from its layout)
    * - V4
      - Start-up was not shown, and a sensor still settling at trial 0's clear would raise every
        code after it unseen.
@@ -249,14 +249,14 @@ V8.
        wait, because a wait would lengthen every calibration after reset by about 60 cycles,
        and every bench's window with it.
      - function bench at every corner, reset released 630 ns after the ramp
-     - first and last calibrations give the same codes at every corner; function bench met at tt, ss_hot, ff_cold and ff_hot, missed at ss_cold, where the N strike raises no alert at code 16 (clean-clone sign-off run of 958485b, N-sensor from its layout)
+     - first and last calibrations give the same codes at every corner; function bench met at tt, ss_hot, ff_cold and ff_hot, missed at ss_cold, where the N strike raises no alert at code 16 (clean-clone sign-off run of 06c059d, N-sensor from its layout)
    * - V5
      - path_delay was run at mid-code only, while the idle offset can grow with the code.
      - medium
      - path_delay runs at code 16 and code 31 in one deck, prints both codes' bulk offsets and
        sink currents, and its figure is the worse of the two delay changes.
      - path_delay at every corner
-     - path_delay met at every corner, at most 1.18 % (ss_cold) (clean-clone sign-off run of 958485b, N-sensor from its layout)
+     - path_delay met at every corner, at most 1.18 % (ss_cold) (clean-clone sign-off run of 06c059d, N-sensor from its layout)
    * - V6
      - The function bench's P strikes were sized to the P-sensor's fault (650 uA, tf 60 ps).
      - low
@@ -274,7 +274,7 @@ V8.
        a_466_413 crosses VDD/2 from 450 to 500 uA at tt and restores, and flips only from
        797 uA.
      - detect_ratio_n and detect_ratio_p at every corner
-     - twelve cases run at every corner in the clean-clone sign-off run of 958485b, N-sensor from its layout; figures as under V1
+     - twelve cases run at every corner in the clean-clone sign-off run of 06c059d, N-sensor from its layout; figures as under V1
    * - V8
      - CI took 34 minutes against an aim of 30, with more benches to come.
      - medium
@@ -282,7 +282,7 @@ V8.
        settings were compared, with the figures in the design note CPU time. Strike searches
        start from an octave grid, and each strike current is simulated once.
      - README, CI wall time of the landing run
-     - the clean-clone .ci/run of 958485b, N-sensor from its layout, took 68 minutes of wall time and 432 user CPU minutes on 8 cores, 2,990 s of it in the spec check; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
+     - the clean-clone .ci/run of 06c059d, N-sensor from its layout, took 80 minutes of wall time and 511 user CPU minutes on 8 cores, 3,542 s of it in the spec check; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
 
 Review of the revision after the first circuit
 ----------------------------------------------
@@ -334,7 +334,7 @@ first circuit and gave the cases Q1 to Q5.
        run is profiled before a simulator setting changes (design note CPU time). 30 minutes
        stays the aim, recorded against the measured time.
      - README, wall and CPU time of the landing run
-     - .ci/run on a clean clone of 958485b took 68 minutes of wall time and 432 user CPU minutes on 8 cores (2,990 s in the spec check of signoff/ebedge.toml, 1,038 s in its faults); the aim of 30 minutes is missed, listed as ci-time
+     - .ci/run on a clean clone of 06c059d took 80 minutes of wall time and 511 user CPU minutes on 8 cores (3,542 s in the spec check of signoff/ebedge.toml, 1,189 s in its faults); the aim of 30 minutes is missed, listed as ci-time
    * - Q5
      - A start-up bench judged only by ``fail`` and quiet alerts cannot see a code raised because
        a sensor was still settling at trial 0's clear.
@@ -398,4 +398,4 @@ cases W1 to W5. None of its circuits is built yet, so every row below is open.
      - The CPU rate comes down as well (fewer BSIM4 instances, fewer rejected steps at the
        bridges, benches no longer than their rows), each change compared on its figures.
      - wall and CPU time of the landing run and each bench's CPU minutes in the README
-     - open: 432 user CPU minutes in the clean-clone run of 958485b, against the 240 aimed at
+     - open: 511 user CPU minutes in the clean-clone run of 06c059d, against the 240 aimed at

@@ -200,19 +200,40 @@ I0 is found on an octave grid from 12.5 uA to 3.2 mA and seven bisections. The t
 bracketed by 1/1.2 and 1.2 times the model's answer, widened where that does not hold, and bisected
 five times. Each side reports the upper end of its bracket.
 
-MODEL_FIGURES
+The figures below come from the clean-clone sign-off run of revision 06c059d, with the N-sensor
+from its extracted layout and the P-sensor from its schematic. I0 is the least detected strike in
+uA. The model meets the specification's 10 % at every corner, within 3.0 %.
+
+========= ======== ============== ============== ====== ============== ============== ====== ===========
+Corner    Codes    N model        N transistors  N (%)  P model        P transistors  P (%)  model_error
+          N, P                                                                              _pct
+========= ======== ============== ============== ====== ============== ============== ====== ===========
+tt        9, 9     225.0          228.8          1.6    643.8          661.9          2.7    2.7
+ss_hot    9, 7     362.5          372.7          2.7    812.5          835.4          2.7    2.7
+ss_cold   16, 16   621.9          603.7          3.0    465.6          478.7          2.7    3.0
+ff_cold   11, 10   191.4          190.2          0.6    450.0          457.5          1.6    1.6
+ff_hot    16, 5    217.2          223.3          2.7    837.5          861.1          2.7    2.7
+========= ======== ============== ============== ====== ============== ============== ====== ===========
+
+At tt the idle excursions are 19.24 mV (N) and 24.19 mV (P), the ramps' trip levels at the
+calibrated code 26.46 and 51.00 mV. The transistors detect the free-well strikes from 212.5 uA
+(N, 100 fF), 271.9 uA (N, 400 fF), 587.5 uA (P, 100 fF) and 925.0 uA (P, 400 fF).
 
 A development run of the model bench at tt on revision cce42e1 took 5.8 CPU minutes (user and
 system time of ``signoff sim``), 5 of them in its calibration; the two-stage fit adds 10 to 60 s a
 side.
 
-The fitted parameters show what each sensor needs. On the N side the fit switches the return gate
-off (``v_gate`` on its upper bound of 9 V at tt, ff_cold and ff_hot), and the trip device's
-current stays small. On the P side the return gate recovers within 1 to 3 ns, the replica gate
-follows a fraction of a fast excursion, and the trip device's current holds the well's tail up as
-it does in the transistors. The ramps' FLAG times, which the fit weighs with the steps and the
-strikes, are matched less closely than the strikes on some corners (``fit_error_pct``), since the
-code law is linear and the ramps run at codes far from the calibrated one.
+The fitted parameters show what each sensor needs (same run). On the N side the fit switches the
+return gate off at tt, ff_cold and ff_hot (``v_gate`` on its upper bound of 9 V), and the trip
+device's current ``i_trip`` comes to 0.03 to 0.43 uA. On the P side ``i_trip`` comes to 1.4 to
+1.9 uA at four corners and 0.23 uA at ss_cold, the replica gate follows 5 to 31 % of a fast
+excursion (``k_replica``), and the return gate's time constant ends on its upper bound of 60 ns at
+tt, ss_hot and ff_hot and at 2.4 and 3.0 ns at ss_cold and ff_cold. The free-well waves are matched
+within 2.3 to 3.4 % of their peaks on the N side and 2.7 to 8.3 % on the P side
+(``wave_error_pct``). The ramps' and steps' FLAG times are matched only within 4.6 to 43.5 %
+(``fit_error_pct``, worst at ss_cold on both sides); which runs set that worst figure was not
+looked into. The fit weighs these runs together with the free-well strikes, which decide the
+least detected strike.
 
 Planted fault
 -------------
@@ -223,7 +244,8 @@ detected strike rises by about half. With the second attempt's model (revision c
 no longer followed the transistors: at tt it gave 893.8 uA against 1031.5 uA on the P side, a
 model_error_pct of 13.4 %. The present model has a replica-gate state of its own and follows the
 fault within 5 % at tt, ss_cold, ff_cold and ff_hot, but at ss_hot its fitted P model detects
-nothing up to 3.2 mA, so model_agreement has no figure there and the row fails. FAULT_FIGURES
+nothing up to 3.2 mA, so model_agreement has no figure there and the row fails. In the clean-clone sign-off run of revision 06c059d signoff applied the
+patch to a copy, ran the model bench at every corner, and found the row failed (the fault caught).
 
 Detection map
 -------------

@@ -157,7 +157,20 @@ ff_cold   11, 10   191.4 / 190.4    450.0 / 456.5    1.4 met
 ff_hot    16, 5    217.2 / 224.2    837.5 / 864.2    3.1 met
 ========= ======== ================ ================ ===========
 
-SIGNOFF_FIGURES
+In the clean-clone sign-off run of revision 06c059d, with the same codes:
+
+========= ======== ================ ================ ===========
+Corner    Codes    N                P                Error (%)
+          N, P
+========= ======== ================ ================ ===========
+tt        9, 9     225.0 / 228.8    643.8 / 661.9    2.7 met
+ss_hot    9, 7     362.5 / 372.7    812.5 / 835.4    2.7 met
+ss_cold   16, 16   621.9 / 603.7    465.6 / 478.7    3.0 met
+ff_cold   11, 10   191.4 / 190.2    450.0 / 457.5    1.6 met
+ff_hot    16, 5    217.2 / 223.3    837.5 / 861.1    2.7 met
+========= ======== ================ ================ ===========
+
+The third attempt meets the row at every corner and stands.
 
 What was learnt
 ---------------
@@ -167,8 +180,8 @@ comparator's gate and its return's gate both move with a fast excursion. A model
 on an exponential comparator could match the P-sensor's detection only where errors in the bulk
 node and in the decision path cancelled. Fitting the decision path to forced runs alone, and the
 bulk node to the recorded recovery of the free well, separates the two: each stage is checked on
-the runs that isolate it. The N-sensor needed none of the new states (its return gate is switched
-off by the fit), and its figures moved by less than 4 points.
+the runs that isolate it. On the N side the fit switches the return gate off at tt, ff_cold and
+ff_hot, and the N figures moved by less than 4 points.
 
 The more faithful model also follows the planted fault on the P-sensor's replica capacitor, which
 the second attempt's model failed (see the design note Sensor model, Planted fault).

@@ -67,7 +67,7 @@ how long a raised threshold stays.
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 958485b in a fresh clone, which ended
+The figures below come from the `.ci/run` of revision 06c059d in a fresh clone, which ended
 SIGNOFF OPEN for both configurations. The N-sensor is simulated from its extracted layout, the
 P-sensor from its SPICE netlist, and the sky130_fd_sc_hd cells from their extracted layouts.
 model_agreement compares the Verilog-A model, fitted at each corner, with those transistors.
@@ -87,7 +87,7 @@ flag had not risen when the run ended, and the bench window is the row's figure.
 | cal_code_quiet | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | cal_code_below | at least 1 | 1 | 1 | 1 | 0 | 1 |
 | supply_current | at most 50 uA | 31.1 | | | | |
-| model_agreement | at most 10 % | 8.1 | 10.7 | 4.2 | 4.9 | 3.8 |
+| model_agreement | at most 10 % | 2.7 | 2.7 | 3.0 | 1.6 | 2.7 |
 | bulk_200k (stretch) | at least 1 | 0 | 0 | 0 | 0 | 0 |
 | logic_bench | at most 0 | 0 | | | | |
 | logic_reset | at most 0 | 0 | | | | |
@@ -144,13 +144,13 @@ spines. `doc/nsensor_layout.png` is drawn from the GDS by `layout/plot.py` (`mak
 
 The wiring alone takes most of the decision node's budget of 5 fF, devices included, so the
 node is over its budget. On the extracted layout the block_latency bench (code 16) gives no flag
-at tt or ss_cold and 1.14 ns at ff_hot (clean-clone sign-off run of 958485b), as listed in
+at tt or ss_cold and 1.14 ns at ff_hot (clean-clone sign-off run of 06c059d), as listed in
 `signoff/pending`.
 
 `signoff/ebedge.toml` simulates the N-sensor from this layout in every whole-circuit row, and the
 P-sensor from its netlist. The body-tie straps and line loads of `cells/ebedge_pair.sp` stay,
 because they model wiring outside both sensors. With the extracted N-sensor the latency bench at
-tt calibrates to code 9 and gives latency_n 1.59 ns (clean-clone sign-off run of 958485b),
+tt calibrates to code 9 and gives latency_n 1.59 ns (clean-clone sign-off run of 06c059d),
 against code 10 and 0.91 ns on the schematic in a development run with the 2.5-cycle trial hold.
 The failure note Wiring load of the first drawn N-sensor gives the function and calibration
 figures of those development runs.
@@ -179,12 +179,14 @@ with numpy, scipy and pytest runs the measurements, and matplotlib draws the plo
 
 The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
 (false_flags bench at tt, sample 1, in an earlier sign-off run that keeps eight simulations
-going). The `.ci/run` of revision 958485b on a clean clone with an empty HOME, on 8 cores, took 68
-minutes of wall time and 432 minutes of user CPU time (`time .ci/run`), of which the spec check
-of `signoff/ebedge.toml` took 2,990 s and its planted faults 1,038 s. That is over the aim of 30
-minutes and the bound of 60, because every calibrating bench grew by 1.12 us with the 18.5-cycle
-trial hold. The model bench takes about 6 CPU minutes a corner, 5 of them in its calibration, and
-the flow bench 3 minutes on one core. On a machine of 2 cores the same run would not fit CI's
+going). The `.ci/run` of revision 06c059d on a clean clone with an empty HOME, on 8 cores, took 80
+minutes of wall time and 511 minutes of user CPU time, with 9 of system time (`time .ci/run`), of
+which the spec check of `signoff/ebedge.toml` took 3,542 s and its planted faults 1,189 s. The
+faults now include the model bench at all five corners on the copy with the P-sensor's replica
+capacitor on BULK, since model_agreement is met everywhere. That is over the aim of 30 minutes and
+the bound of 60, because every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold. A
+development run of the model bench at tt, beside one other run, took about 8 minutes of wall time,
+about 5 of them in its calibration, and the flow bench takes 3 minutes on one core. On a machine of 2 cores the same run would not fit CI's
 120 minutes. The design note CPU time
 profiles a whole-circuit run and compares simulator settings against the figures they must not
 move.
