@@ -14,7 +14,6 @@ well capacitance, and the one scale of the decision path's currents that the for
 open) is then fitted to the static I-V below the trip level and to the free-well excursions.
 """
 
-import math
 from typing import NamedTuple
 
 import numpy as np
