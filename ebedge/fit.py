@@ -314,9 +314,9 @@ def decision_residuals(values, names, data, vt):
     timed = []
     for run in data.runs + [pulse for pulse in data.pulses if pulse.flag_time is not None]:
         found = trip_time(run, vt, p)
-        start = run.corners[1][0]
-        tolerance = 20e-12 + TIME_TOLERANCE * (run.flag_time - start)
-        timed.append(((found if found is not None else run.end + (run.end - start)) - run.flag_time) / tolerance)
+        moved = run.corners[1][0]
+        tolerance = 20e-12 + TIME_TOLERANCE * (run.flag_time - moved)
+        timed.append(((found if found is not None else run.end + (run.end - moved)) - run.flag_time) / tolerance)
     # the excursion of the transistors' least detected free-well strike must just set the latch
     margins = [(pulse_margin(pulse, vt, p) - 1) / PULSE_TOLERANCE for pulse in data.pulses]
     # the model must be quiet at idle, as the calibrated sensor is
@@ -351,8 +351,8 @@ def fit(data, temp):
     if len({run.code for run in data.runs}) < 3:
         raise ValueError("the threshold runs cover fewer than three codes")
     vt = thermal_voltage(temp)
-    # first the decision path from the forced runs, then the bulk node's own parameters from the
-    # static I-V with the free-well waves, the comparator held
+    # first the decision path from the forced runs, then the bulk node's own parameters and the
+    # decision path's one current scale from the static I-V with the free-well waves
     names = [name for name in FITTED if name not in BULK]
     best = optimize.least_squares(decision_residuals, np.zeros(len(names)), bounds=bounds_of(names), args=(names, data, vt), x_scale=1.0, max_nfev=400)
     params = unpack(best.x, names, data, vt)

@@ -149,9 +149,8 @@ def free_corners(time, excursion, strike, idle):
     return ((0.0, float(excursion[keep][0])), *zip(time[keep].tolist(), excursion[keep].tolist()))
 
 
-def free_wave(path, side, vdd, peak, well):
-    """The recorded excursion of a free-well strike as a fit.Wave, from FREE_LEAD before it."""
-    time, excursion = excursion_of(path, side, vdd)
+def free_wave(time, excursion, peak, well):
+    """The recorded (time, excursion) of a free-well strike as a fit.Wave, from FREE_LEAD before it."""
     keep = time >= STEP_START - FREE_LEAD
     return fit.Wave(peak, FREE_FALL, well, STEP_START, time[keep], excursion[keep])
 
@@ -186,9 +185,10 @@ def free_strikes(folder, side, code, idle, vdd):
         except search.Unbracketed as error:
             raise spice.SimulationError(f"{side} side: free-well strikes on {well * 1e15:g} fF are not bracketed "
                                         f"between {GRID[0] * 1e6:g} uA and {GRID[-1] * 1e6:g} uA ({error})") from None
-        corners = free_corners(*excursion_of(files[high], side, vdd), STEP_START, idle)
+        recorded = {peak: excursion_of(files[peak], side, vdd) for peak in (low, high)}
+        corners = free_corners(*recorded[high], STEP_START, idle)
         found.append(fit.Run(corners, code, flags[high], STEP_START + FREE_AFTER))
-        waves += [free_wave(files[peak], side, vdd, peak, well) for peak in (low, high)]
+        waves += [free_wave(*recorded[peak], peak, well) for peak in (low, high)]
         bench.show(f"free_i0_{side}_{round(well * 1e15)}ff_ua", high * 1e6)
     return found, waves
 

@@ -75,11 +75,12 @@ def synthetic(params):
 def test_fit_recovers_known_parameters():
     params = known()
     found, worst, wave_worst = fit.fit(synthetic(params), TEMP)
-    assert worst < 0.02
+    assert worst < 0.01
     assert wave_worst < 0.02
-    assert fit.threshold(CODE, VT, found) == pytest.approx(fit.threshold(CODE, VT, params), abs=0.5e-3)
+    assert fit.threshold(CODE, VT, found) == pytest.approx(fit.threshold(CODE, VT, params), abs=0.3e-3)
     assert found["c_well"] == pytest.approx(params["c_well"], rel=0.05)
     assert found["return_ratio"] == pytest.approx(params["return_ratio"], rel=0.1)
+    assert found["i_load"] == pytest.approx(params["i_load"], rel=0.1)
 
 
 def test_threshold_known_answer():
