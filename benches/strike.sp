@@ -24,17 +24,19 @@ xreg clk q0 q1 q2 q3 vdd 0 nbulk pbulk nbulk pbulk ebedge_register
 + v(xreg.xq3.a_1059_315)={(1-q3)*vdd} v(xreg.xq3.a_891_413)={q3*vdd}
 + v(xreg.xq3.a_466_413)={(1-q3)*vdd} v(xreg.xq3.a_634_159)={q3*vdd}
 
-* strike sources, all but one at zero
-istn_a1059 xreg.xq3.a_1059_315 nbulk exp(0 {i0n_a1059} {tstrike} 5p {tstrike} {tf})
-istn_a891 xreg.xq3.a_891_413 nbulk exp(0 {i0n_a891} {tstrike} 5p {tstrike} {tf})
-istn_a466 xreg.xq3.a_466_413 nbulk exp(0 {i0n_a466} {tstrike} 5p {tstrike} {tf})
-istn_a634 xreg.xq3.a_634_159 nbulk exp(0 {i0n_a634} {tstrike} 5p {tstrike} {tf})
-istn_d3 xreg.d3 nbulk exp(0 {i0n_d3} {tstrike} 5p {tstrike} {tf})
-istp_a1059 pbulk xreg.xq3.a_1059_315 exp(0 {i0p_a1059} {tstrike} 5p {tstrike} {tf})
-istp_a891 pbulk xreg.xq3.a_891_413 exp(0 {i0p_a891} {tstrike} 5p {tstrike} {tf})
-istp_a466 pbulk xreg.xq3.a_466_413 exp(0 {i0p_a466} {tstrike} 5p {tstrike} {tf})
-istp_a634 pbulk xreg.xq3.a_634_159 exp(0 {i0p_a634} {tstrike} 5p {tstrike} {tf})
-istp_d3 pbulk xreg.d3 exp(0 {i0p_d3} {tstrike} 5p {tstrike} {tf})
+* strike sources, all but one at zero: each is a transconductance of I0 on one unit double-
+* exponential, so that a loaded deck takes another I0 by a change of the gain alone
+vshape shape 0 exp(0 1 {tstrike} 5p {tstrike} {tf})
+gstn_a1059 xreg.xq3.a_1059_315 nbulk shape 0 {i0n_a1059}
+gstn_a891 xreg.xq3.a_891_413 nbulk shape 0 {i0n_a891}
+gstn_a466 xreg.xq3.a_466_413 nbulk shape 0 {i0n_a466}
+gstn_a634 xreg.xq3.a_634_159 nbulk shape 0 {i0n_a634}
+gstn_d3 xreg.d3 nbulk shape 0 {i0n_d3}
+gstp_a1059 pbulk xreg.xq3.a_1059_315 shape 0 {i0p_a1059}
+gstp_a891 pbulk xreg.xq3.a_891_413 shape 0 {i0p_a891}
+gstp_a466 pbulk xreg.xq3.a_466_413 shape 0 {i0p_a466}
+gstp_a634 pbulk xreg.xq3.a_634_159 shape 0 {i0p_a634}
+gstp_d3 pbulk xreg.d3 shape 0 {i0p_d3}
 
 * ngspice sets no breakpoint for an EXP source and steps over its 5 ps rise, so the corners of
 * this marker put breakpoints along the strike, each followed by a short step

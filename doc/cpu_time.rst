@@ -155,6 +155,29 @@ the old setting. The flip I0 of
 the same node was 787.5 to 790.6 uA under the trapezoidal rule at both 20 and 100 ps and 796.9
 uA in the signoff run under gear.
 
+Loaded strike deck
+~~~~~~~~~~~~~~~~~~
+
+A strike run in batch mode spends more time reading the deck than simulating it. With
+``rusage all`` in a control block, one strike deck of the sensitivity bench's tt run gave 5.2 s
+of subcircuit and parameter expansion (the kit's model wrappers of every device) against 2.5 s of
+analysis, 8.5 s in all on an idle machine. The bench therefore loads the deck once into the ngspice
+library for each held state of the register and runs it again with other strike currents, which
+are the gains of transconductances on one unit double-exponential, so that each further run
+costs only its analysis. The library does not read the start-up file that signoff names in
+``SPICE_USERINIT_DIR``, so the bench gives its commands first.
+
+Run with ``signoff sim signoff/ebedge.toml sensitivity --corner tt`` beside one other
+simulation, the bench took 10.5 minutes in its calibration and 13 minutes for 208 strike runs,
+3.7 s a run. The half-swing searches now place each run where a line through the bracket's two
+node extremes crosses VDD/2, which brought the count down from 245. Every detected, flip and
+half-swing I0 and all four ratios came out the same as in the bench's batch runs at tt on a clean
+clone of revision 22ea709, whose sign-off run was stopped before its end, except the half-swing
+I0 of the clock-edge case, now 468.75 uA, the grid point below the earlier 469.29 uA. A development run of
+the same cases without the start-up file found the N detection at a_891_413 and a_466_413 one
+grid step higher (518.75 against 515.625 uA): at 515.625 uA the latch decides 3.6 ns after the
+strike, and the start-up file's settings tip it.
+
 Whole-circuit deck (false_flags)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -70,8 +70,15 @@ Operation
 ---------
 
 Reset
-   ``rst_n`` must stay low for at least 600 ns after the supply has reached its final value, so
-   that the sensors' bias nodes have settled before the first trial.
+   After a supply ramp of 1 us or longer from 0 V, with both bias currents following the
+   supply, ``rst_n`` must stay low for at least 600 ns after the supply has reached its final
+   value. The function bench shows this and nothing beyond it: it ramps in 1 us, releases
+   ``rst_n`` 630 ns later and finds the first calibration's codes equal to a later
+   recalibration's at every corner. The N-sensor's cascode bias is still short of its settled
+   level at that release; the rule rests on the codes. After a faster ramp the N-sensor's bias
+   can still be settling when trial 0 is judged, and the first calibration can then end at a
+   higher N code, whose threshold stays raised until the next calibration. The host then pulses
+   ``recal`` once the bias has settled.
 
 Calibration
    After ``rst_n`` rises both thresholds are searched in parallel and ``busy`` is high. Each of
@@ -92,9 +99,14 @@ Clear
    ignored while ``busy`` is high.
 
 Recalibration
-   A rising edge of ``recal`` restarts the search from any state. A strike during calibration
-   can only raise the chosen code, and nothing reports it, so the host should pulse ``recal``
-   periodically to bound how long a raised threshold stays.
+   A rising edge of ``recal`` restarts the search from any state. A code holds at the die
+   temperature and supply of its calibration. Both move the codes (Threshold against
+   temperature: at tt the N code is 9 at 27 C and 11 at 125 C, the P code 9 at 27 C and 12 at
+   -40 C), and a code below the lowest quiet code of the present temperature and supply flags
+   the protected logic's own switching. The host must pulse ``recal`` after the die temperature
+   or the supply has moved. A strike during calibration can only raise the chosen code, and
+   nothing reports it, so the host should also pulse ``recal`` periodically to bound how long a
+   raised threshold stays.
 
 Fail
    ``fail`` rises when a threshold saturates at code 31, where the sensor can no longer be made
@@ -107,7 +119,10 @@ The table gives every row of the specification at every sign-off corner: tt (1.8
 ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
 125 C). Unless a row says otherwise, the N-sensor is simulated from its extracted layout, the
 P-sensor from its netlist and the protected logic's kit cells from their extracted layouts, with
-the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone ``.ci/run`` of revision 06c059d. A range
+the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone ``.ci/run`` of revision b53e750. The rows gave the
+same figures in the clean-clone run of revision 06c059d, except the model against the
+transistors, which was 2.7, 2.7, 3.0, 1.6 and 2.7 % in the run of 06c059d, after which the model
+bench's code changed; the cause of that move has not been traced. A range
 gives the least and greatest of the five mismatch samples. "no flag" means that the flag had not
 risen when the bench's window ended, and "no value" that the run gave none.
 
@@ -154,6 +169,22 @@ risen when the bench's window ended, and "no value" that the run gave none.
      - 1.80
      - 0.96
      - 2.71
+     - schematic P-sensor
+   * - Detected I0 over the least I0 that takes a latch node past VDD/2, NMOS strike at tf 15 ps
+     - at most 1
+     - 1.13
+     - 2.92
+     - 6.64
+     - 0.77
+     - 0.88
+     - extracted N-sensor
+   * - The same, PMOS strike at tf 15 ps
+     - at most 1
+     - 4.34
+     - 6.40
+     - 2.45
+     - 1.14
+     - 3.48
      - schematic P-sensor
    * - False flags over 100 cycles, 5 mismatch samples
      - at most 0
@@ -213,11 +244,11 @@ risen when the bench's window ended, and "no value" that the run gave none.
      - transistors
    * - Model against transistors, least detected I0 at tf 30 ps
      - at most 10 %
-     - 2.7
+     - 3.8
      - 2.7
      - 3.0
      - 1.6
-     - 2.7
+     - 4.9
      - model and transistors
    * - Detection through 200 kohm (stretch)
      - at least 1
@@ -278,8 +309,8 @@ risen when the bench's window ended, and "no value" that the run gave none.
 
 Calibration gave codes 9, 9, 16, 11 and 16 (N-sensor) and 9, 7, 16, 10 and 5 (P-sensor) at tt,
 ss_hot, ss_cold, ff_cold and ff_hot in the same run. The protected logic is a 4-bit counter of
-sky130_fd_sc_hd cells. The block latency row comes from ``signoff/nsensor.toml`` in the same
-run.
+sky130_fd_sc_hd cells. The block latency row comes from ``signoff/nsensor.toml`` in the
+clean-clone run of revision 06c059d.
 
 Detection
 ---------
@@ -290,9 +321,9 @@ The detection map gives, for each strike side and corner, the least I0 from whic
 strike of the same fall time is flagged by the model fitted at that corner, at the code that
 calibration gives there. Beside it are the least I0 that upsets bit 3 of the protected register
 on the transistors at tf 10, 30 and 60 ps (the master-latch node a_466_413 by its end state and
-the xor2_1 output d3 by its crossing of VDD/2, the lower of the two). The grid has 11 points of I0 (150 to 650 uA) by 11 of tf (10 to 60 ps), so the
-model's boundary is resolved to 50 uA and 5 ps, and a fall time with no boundary has an
-undetected point at 650 uA. At tf 30 ps the model flags an NMOS-drain strike from 250 uA at tt,
+the xor2_1 output d3 by its crossing of VDD/2, the lower of the two). The grid has 11 points of
+I0 (150 to 650 uA) by 11 of tf (10 to 60 ps), so the model's boundary is resolved to 50 uA and
+5 ps, and a fall time with no boundary has an undetected point at 650 uA. At tf 30 ps the model flags an NMOS-drain strike from 250 uA at tt,
 400 uA at ss_hot, 650 uA at ss_cold, 200 uA at ff_cold and 250 uA at ff_hot, against flips from
 331, 275, 234, 384 and 413 uA. A PMOS-drain strike at tf 30 ps is flagged within the grid at tt
 (650 uA), ss_cold (500 uA) and ff_cold (450 uA), and not at ss_hot or ff_hot, against flips from
@@ -303,13 +334,31 @@ whose transistor netlists and benches are the same in both revisions. The N-sens
 extracted layout and the P-sensor from its netlist. Where the model and the transistors differ,
 the transistors decide (``model_agreement`` row).
 
+The strike whose flag the map gives is on bit 3's slave node a_1059_315, from its NMOS drain for
+the N side and its PMOS drain for the P side, with bit 3's own well pieces behind 2 kohm of well
+from the sensor's BULK pin and the register held with its clock low (the model strike decks). A
+strike on another drain of the register can need a larger I0 to be flagged. The sensitivity bench
+prints each struck node's least flagged I0 (``detect_i0_<side>_<node>_ua`` in its log). In the
+clean-clone run of revision 3f26af5 at ss_cold, tf 15 ps, with no well resistance, the extracted
+N-sensor at code 16 flags an NMOS-drain strike on a_1059_315 from 1519 uA, and one on the other
+slave node a_891_413 only from 2375 uA.
+
+The flips of the map count a latch node only when it ends flipped. A strike can take a latch
+node past VDD/2 and let it recover, and at tt such a strike can go unflagged: at tf 15 ps
+a_466_413 passes VDD/2 from 456 uA, while the N-sensor at its calibrated code 9 flags from 516 uA.
+The half-swing rows of the table give each side's worst detected I0 over the least I0 that takes
+a latch node past VDD/2.
+
 Threshold against temperature
 -----------------------------
 
 .. image:: threshold_temperature.png
 
 The threshold is the least I0 at tf 30 ps that is flagged after calibration at that
-temperature, from the model and from the transistors, with the codes that calibration gave.
+temperature, from the model and from the transistors, with the codes that calibration gave. The
+strike is that of the detection map: on bit 3's slave node a_1059_315, behind 2 kohm of well,
+with the register held with its clock low. A strike on another drain of the register can need a
+larger I0 (Detection, and the sensitivity bench's figure for each struck node).
 Each process corner keeps its own supply and passives (tt at 1.8 V, ss at 1.62 V with high
 passives, ff at 1.98 V with low passives). The figures come from ``make temp-sweep`` (the
 ``model`` bench at tt, ss_hot and ff_hot with ``--at temp=-40,0,27,85,125``, revision 6967390),
@@ -376,7 +425,7 @@ Crossings
 Rows not met
    Every row that the table shows missed is open, and no release is cut while one is. The
    N-sensor's detection and latency rows carry three recorded attempts (design note Attempts at
-   detect_ratio_n) and the P-sensor's four (Attempts at latency_p). model_agreement is met by the
+   detect_ratio_n), and so does its half-swing row (Attempts at half_swing_ratio_n) and the P-sensor's four (Attempts at latency_p). model_agreement is met by the
    third of its three attempts (Attempts at model_agreement). function_corners, false_flags, cal_code_below and the block
    latency row carry fewer than three. Both sensors decide on their own well's excursion alone,
    which at the slow corners leaves no margin against the protected logic's own switching.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before design work. The first review gave findings R1 to R10, the
-second gave cases S1 to S6. The first landing's own runs gave V1 to V8, and the plan's two later
+second gave cases S1 to S6. The first landing's own runs and later ones gave V1 to V10, and the plan's two later
 revisions were reviewed again, giving Q1 to Q5 and W1 to W5. Each row below states the failing case, its severity, the fix taken
 (or the reason for none), the test or run that covers it and the status of that run. A status
 names the run that produced it. Unless it says otherwise, that is the clean-clone sign-off run of
@@ -106,7 +106,7 @@ First review
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - 84 CPU s per simulated microsecond (earlier sign-off run); .ci/run on a clean clone of 06c059d took 80 minutes on 8 cores
+     - 84 CPU s per simulated microsecond (earlier sign-off run); .ci/run on a clean clone of 06c059d took 80 minutes on 8 cores; that of b53e750 took 211 minutes, simulating at 258 CPU s per microsecond, and ended SIGNOFF OPEN
 
 Second review
 -------------
@@ -184,8 +184,8 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first landing's own sign-off run and review runs of its decks gave the failing cases V1 to
-V8.
+The first landing's own sign-off run, review runs of its decks and later runs gave the failing
+cases V1 to V10.
 
 .. list-table::
    :header-rows: 1
@@ -243,10 +243,10 @@ V8.
      - medium
      - The function bench starts from a supply ramped from 0 V in 1 us with both bias currents
        following it, prints each bulk node's settling time beside trial 0's clear, and requires
-       the first calibration's codes to equal the recalibration's. The N-sensor's bias nodes
-       settle up to about 0.4 us after the ramp (ss_cold, development deck of the sensor pair
-       alone), so rst_n must be held low for 600 ns after the supply is up. The logic does not
-       wait, because a wait would lengthen every calibration after reset by about 60 cycles,
+       the first calibration's codes to equal the recalibration's. rst_n is held low for 600 ns
+       after a ramp of 1 us or longer; the N cascode bias has not settled by then, and the rule
+       rests on the codes. After a faster ramp the host pulses recal (datasheet, Reset). The
+       logic does not wait, because a wait would lengthen every calibration after reset by about 60 cycles,
        and every bench's window with it.
      - function bench at every corner, reset released 630 ns after the ramp
      - first and last calibrations give the same codes at every corner; function bench met at tt, ss_hot, ff_cold and ff_hot, missed at ss_cold, where the N strike raises no alert at code 16 (clean-clone sign-off run of 06c059d, N-sensor from its layout)
@@ -282,7 +282,21 @@ V8.
        settings were compared, with the figures in the design note CPU time. Strike searches
        start from an octave grid, and each strike current is simulated once.
      - README, CI wall time of the landing run
-     - the clean-clone .ci/run of 06c059d, N-sensor from its layout, took 80 minutes of wall time and 511 user CPU minutes on 8 cores, 3,542 s of it in the spec check; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
+     - the clean-clone .ci/run of 06c059d, N-sensor from its layout, took 80 minutes of wall time and 511 user CPU minutes on 8 cores, 3,542 s of it in the spec check; that of b53e750 took 211 minutes and 1,371 user CPU minutes on a machine about three times slower, and ended SIGNOFF OPEN; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
+   * - V9
+     - A recovered latch node past VDD/2 counted as no upset, so at tt such strikes went
+       unflagged while detect_ratio_n was met.
+     - high
+     - Half-swing rows added; sensor not mended.
+     - half_swing_ratio_n and half_swing_ratio_p, every corner
+     - open: N 1.13 at tt, met at ff_cold and ff_hot (clean-clone sign-off run of 3f26af5)
+   * - V10
+     - The documents overstated the reset rule, left the threshold figures' struck node unnamed
+       and asked for no recalibration after temperature or supply moves.
+     - medium
+     - Datasheet and README corrected.
+     - datasheet Operation, Detection, Threshold against temperature
+     - done (documents only)
 
 Review of the revision after the first circuit
 ----------------------------------------------
@@ -334,7 +348,7 @@ first circuit and gave the cases Q1 to Q5.
        run is profiled before a simulator setting changes (design note CPU time). 30 minutes
        stays the aim, recorded against the measured time.
      - README, wall and CPU time of the landing run
-     - .ci/run on a clean clone of 06c059d took 80 minutes of wall time and 511 user CPU minutes on 8 cores (3,542 s in the spec check of signoff/ebedge.toml, 1,189 s in its faults); the aim of 30 minutes is missed, listed as ci-time
+     - .ci/run on a clean clone of 06c059d took 80 minutes of wall time and 511 user CPU minutes on 8 cores (3,542 s in the spec check of signoff/ebedge.toml, 1,189 s in its faults); that of b53e750 took 211 minutes and 1,371 user CPU minutes (9,389 s and 3,133 s) on a machine about three times slower, and ended SIGNOFF OPEN; the aim of 30 minutes is missed, listed as ci-time
    * - Q5
      - A start-up bench judged only by ``fail`` and quiet alerts cannot see a code raised because
        a sensor was still settling at trial 0's clear.
@@ -398,4 +412,4 @@ cases W1 to W5. None of its circuits is built yet, so every row below is open.
      - The CPU rate comes down as well (fewer BSIM4 instances, fewer rejected steps at the
        bridges, benches no longer than their rows), each change compared on its figures.
      - wall and CPU time of the landing run and each bench's CPU minutes in the README
-     - open: 511 user CPU minutes in the clean-clone run of 06c059d, against the 240 aimed at
+     - open: 511 user CPU minutes in the clean-clone run of 06c059d and 1,371 in that of b53e750 on a machine about three times slower, against the 240 aimed at

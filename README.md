@@ -54,21 +54,31 @@ code gets the same hold before its clear. Calibration therefore always takes the
 and 2.48 us at 100 MHz), and the benches take their windows from these counts. This is longer
 than the architecture's calibration budget of 1.31 us, which assumed a 2.5-cycle hold.
 
-At power-up `rst_n` must stay low for at least 600 ns after the supply reaches its final value.
-The sensors' bias nodes take up to about 0.4 us to settle after a 1 us ramp from 0 V (ss_cold),
-and a calibration started earlier would judge trial 0 on a bulk node that is still settling.
-The function bench releases reset 630 ns after its ramp and checks that the first calibration
-gives the same codes as a recalibration later in the run.
+After a supply ramp of 1 us or longer from 0 V, with both bias currents following the supply,
+`rst_n` must stay low for at least 600 ns after the supply reaches its final value. That is what
+the function bench shows: it ramps in 1 us, releases reset 630 ns later and checks that the first
+calibration gives the same codes as a recalibration later in the run. The N-sensor's cascode
+bias is still short of its settled level at that release; the rule rests on the codes. After a
+faster ramp the first calibration can end at a higher N code, because the N-sensor's bias is
+still settling when trial 0 is judged, so the host pulses `recal` once the bias has settled.
 
 In monitoring, a flag that reaches the logic through its synchroniser raises the sensor's alert,
-which stays high through any `recal` until `host_clear`. A strike during calibration can only
-raise the chosen code. Nothing reports it, so the host should pulse `recal` periodically to bound
-how long a raised threshold stays.
+which stays high through any `recal` until `host_clear`. A code holds at the die temperature and
+supply of its calibration. Both move the codes (at tt the N code is 9 at 27 C and 11 at 125 C,
+the P code 9 at 27 C and 12 at -40 C: datasheet, Threshold against temperature, from `make
+temp-sweep` on revision 6967390, N-sensor from its extracted layout), and a
+code below the lowest quiet code of the present temperature and supply flags the protected
+logic's own switching. The host must pulse `recal` after the die temperature or the supply has
+moved. A strike during calibration can only raise the chosen code. Nothing reports it, so the
+host should also pulse `recal` periodically to bound how long a raised threshold stays.
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 06c059d in a fresh clone, which ended
-SIGNOFF OPEN for both configurations. The N-sensor is simulated from its extracted layout, the
+The figures below come from the `.ci/run` of revision b53e750 in a fresh clone. Every row
+that this run and the clean-clone run of revision 06c059d both have gave the same figures in
+both, except model_agreement, which was 2.7, 2.7, 3.0, 1.6 and 2.7 % in the run of 06c059d and is
+still met; the model bench's code changed between the two runs (revision 8107cab), and the cause
+of the move has not been traced. The N-sensor is simulated from its extracted layout, the
 P-sensor from its SPICE netlist, and the sky130_fd_sc_hd cells from their extracted layouts.
 model_agreement compares the Verilog-A model, fitted at each corner, with those transistors.
 A range gives the least and greatest of the five mismatch samples. "no flag" means that the
@@ -80,6 +90,8 @@ flag had not risen when the run ended, and the bench window is the row's figure.
 | function_corners | at least 1 | 1 | 1 | 0 | 1 | 1 |
 | detect_ratio_n | at most 0.8 | 0.77 | 1.76 | 3.67 | 0.59 | 0.67 |
 | detect_ratio_p | at most 0.8 | 3.32 | 4.41 | 1.80 | 0.96 | 2.71 |
+| half_swing_ratio_n | at most 1 | 1.13 | 2.92 | 6.64 | 0.77 | 0.88 |
+| half_swing_ratio_p | at most 1 | 4.34 | 6.40 | 2.45 | 1.14 | 3.48 |
 | false_flags (5 samples) | at most 0 | 0 | 0 | 0 to 1 | 0 | 0 |
 | latency_n | at most 1.5 ns | 1.59 | no flag | no flag | 0.97 | 1.20 |
 | latency_p | at most 1.5 ns | no flag | no flag | no flag | no flag | no flag |
@@ -87,7 +99,7 @@ flag had not risen when the run ended, and the bench window is the row's figure.
 | cal_code_quiet | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | cal_code_below | at least 1 | 1 | 1 | 1 | 0 | 1 |
 | supply_current | at most 50 uA | 31.1 | | | | |
-| model_agreement | at most 10 % | 2.7 | 2.7 | 3.0 | 1.6 | 2.7 |
+| model_agreement | at most 10 % | 3.8 | 2.7 | 3.0 | 1.6 | 4.9 |
 | bulk_200k (stretch) | at least 1 | 0 | 0 | 0 | 0 | 0 |
 | logic_bench | at most 0 | 0 | | | | |
 | logic_reset | at most 0 | 0 | | | | |
@@ -106,6 +118,14 @@ case of the N side is the xor2_1 output d3 or the slave node a_891_413, that of 
 master node a_466_413 at every corner. The path_delay bench runs at code 16 and again at code 31
 and judges the worse delay change. At tt it gives idle bulk offsets of 19 mV (nbulk) and 23 mV
 (pbulk) at both codes (`signoff sim` at tt on revision 077d7a3).
+
+On each latch-node case the sensitivity bench also finds the least I0 that takes the struck node
+past VDD/2 at any time, and the half_swing_ratio rows hold each side's worst detected I0 over it.
+At tt a strike that takes a latch node past VDD/2 can go unflagged. a_466_413 passes VDD/2 from
+456 uA and recovers, while the N-sensor at code 9 flags only from 516 uA, so half_swing_ratio_n is
+1.13 there even though detect_ratio_n, which counts a latch node only when it ends flipped, is
+met. The cause and three attempts at a mend, none adopted, are in the design note Attempts at
+half_swing_ratio_n.
 
 
 ## Layout
@@ -177,19 +197,25 @@ with numpy, scipy and pytest runs the measurements, and matplotlib draws the plo
 | `make noise` | the `.noise` estimate of both bulk nodes against one code of threshold, at tt |
 | `make area` | the device areas of both sensors and the P-sensor's layout area estimated from the N-sensor's |
 
-The whole circuit with its logic simulates at about 84 CPU seconds per simulated microsecond
-(false_flags bench at tt, sample 1, in an earlier sign-off run that keeps eight simulations
-going). The `.ci/run` of revision 06c059d on a clean clone with an empty HOME, on 8 cores, took 80
-minutes of wall time and 511 minutes of user CPU time, with 9 of system time (`time .ci/run`), of
-which the spec check of `signoff/ebedge.toml` took 3,542 s and its planted faults 1,189 s. The
-faults now include the model bench at all five corners on the copy with the P-sensor's replica
-capacitor on BULK, since model_agreement is met everywhere. That is over the aim of 30 minutes and
-the bound of 60, because every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold. A
-development run of the model bench at tt, beside one other run, took about 8 minutes of wall time,
-about 5 of them in its calibration, and the flow bench takes 3 minutes on one core. On a machine of 2 cores the same run would not fit CI's
-120 minutes. The design note CPU time
-profiles a whole-circuit run and compares simulator settings against the figures they must not
-move.
+The `.ci/run` of revision b53e750 on a clean clone with an empty HOME, on 8 cores, took 211
+minutes of wall time and 1,371 minutes of user CPU time, with 8 of system time
+(`/usr/bin/time -v .ci/run`), of which the spec check of `signoff/ebedge.toml` took 9,389 s and
+its planted faults 3,133 s; it exited 0, with SIGNOFF OPEN for both configurations. The whole
+circuit with its logic simulated there at 258 CPU seconds per simulated microsecond
+(false_flags bench at tt, sample 1: 922 s of analysis for 3.57 us, with eight simulations going),
+against about 84 in an earlier sign-off run on the same machine, which has simulated about three
+times slower since; the clean-clone run of revision 06c059d took 80 minutes of wall time and 511
+of user CPU time. The function bench, 7.3 us of the whole circuit
+calibrating twice, took 49 to 74 minutes a corner and has 120 (at 60 it reached the time-out at
+ss_cold and ff_cold in a clean-clone run of eb195c5, stopped there). The sensitivity bench took
+28 to 38 minutes a corner (its calibration and 199 to 244 strike runs); it loads its strike deck
+once for each held state of the register (design note CPU time). The run is over the aim of 30
+minutes and the bound of 60: every calibrating bench grew by 1.12 us with
+the 18.5-cycle trial hold, and the machine is slower. On a machine of 2 cores it would not fit
+CI's 120 minutes. The faults include the model bench at
+all five corners on the copy with the P-sensor's replica capacitor on BULK. The design note CPU
+time profiles a whole-circuit run and compares simulator settings against the figures they must
+not move.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
