@@ -1,5 +1,6 @@
 """The calibration run that the command benches start from: the whole circuit with its logic,
-from reset until busy falls, and the two codes it leaves."""
+from reset until busy falls, and the two codes it leaves. The benches of one corner share one
+run of it (rig.shared_run)."""
 
 from . import bench, rig, signals, spice
 
@@ -8,7 +9,7 @@ BITS = range(5)
 
 def calibrate(folder, vdd, duration=2.62e-6):
     rig.link_image(folder)
-    text = rig.run(folder, "calibrate", "calibrate.sp", {"tcal": duration})
+    text = rig.shared_run(folder, "calibrate", "calibrate.sp", {"tcal": duration})
     names = ["busy_end", "fail_end"] + [f"d{side}{bit}_end" for side in "np" for bit in BITS]
     found = spice.measures(text, names, may_fail=("busy_end",))
     if found["busy_end"] is None:

@@ -1,6 +1,8 @@
 """Decks of the command benches: the kit header and cell netlist that signoff gives, then the
 project's bench files with their includes read in, then the run's own parameters."""
 
+import hashlib
+import json
 import os
 import re
 from pathlib import Path
@@ -56,3 +58,52 @@ def link_image(folder):
 
 def run(folder, name, bench_file, params=None, control=""):
     return spice.run(deck(f"ebedge {name}", bench_file, params, control), folder, name)
+
+
+def digest(text):
+    """Digest of all that a deck from deck() reads: its text with the header and netlist that
+    signoff gives read in place of their paths, the logic image and the start-up file."""
+    parts = [text]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = given(name)
+        parts = [part.replace(f".include {path}", f"* {name}\n{path.read_text()}") for part in parts]
+    if "ebedge_cal.vvp" in text:
+        if not IMAGE.is_file():
+            raise SimulationError(f"no logic image {IMAGE}; run make first")
+        parts.append(IMAGE.read_bytes().hex())
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+    parts.append(init.read_text() if init.is_file() else "no start-up file")
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def shared_run(folder, name, bench_file, params=None, control=""):
+    """run(), made once for each distinct deck in one signoff run. The command benches of a
+    corner start from the same calibration deck, so the first to run it leaves its output in the
+    run's output folder (OUT/shared_runs, beside OUT/spec), keyed by digest(), and the others read
+    it there; a bench that finds none runs the deck itself. The deck is still written to the
+    bench's folder, and the output to its log, with the folder that ran it in NAME.from."""
+    folder = Path(folder)
+    text = deck(f"ebedge {name}", bench_file, params, control)
+    place = folder.resolve()
+    # signoff runs a bench in OUT/spec/BENCH/CORNER; a folder laid out otherwise keeps its own
+    out = place.parents[2] if len(place.parents) > 2 and place.parents[1].name == "spec" else place
+    store = out / "shared_runs" / f"{name}_{digest(text)}.json"
+    if store.is_file():
+        try:
+            kept = json.loads(store.read_text())
+            output, origin = kept["output"], kept["folder"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise SimulationError(f"{store} is not a shared run's record: {error}") from None
+        path = spice.write_deck(text, folder, name)
+        log = path.with_suffix(".log")
+        log.write_text(output)
+        spice.check(output, path, log)
+        path.with_suffix(".from").write_text(f"{origin}\n")
+        print(f"{name}: output of the same deck run in {origin}", flush=True)
+        return output
+    output = spice.run(text, folder, name)
+    store.parent.mkdir(parents=True, exist_ok=True)
+    part = store.with_name(f"{store.name}.{os.getpid()}.part")
+    part.write_text(json.dumps({"folder": str(folder.resolve()), "output": output}))
+    os.replace(part, store)
+    return output
