@@ -83,10 +83,36 @@ kit buffers and flag loads kept. busy and the alerts were held low, so that run 
      - 143.1 s
 
 The logic and its bridges add 7,400 time points (26 %) and 28,500 iterations (27 %), and
-nearly every rejected step (3,143 against 44), which points to the input bridges' threshold
-crossings, where the analog step is cut back to the event. The held run saves
-about 50 s of the 193 s. It does not change the codes during calibration, which accounts for a
-few of the saved points at most.
+nearly every rejected step (3,143 against 44). The held run saves about 50 s of the 193 s. It
+does not change the codes during calibration, which accounts for a few of the saved points at
+most.
+
+The rejected steps do not come from the timing of the input bridges' events. The present
+false_flags deck (3.57 us, tt, sample 1, run with ``acct`` and the run's ``.spiceinit`` as
+``ngspice -b run.sp`` in a copy of its folder from ``signoff sim`` on revision ca715e8) was run
+as it is and with the input bridge's delays raised from 50 to 200 ps and the d_cosim delay
+lowered from 300 to 150 ps, which keeps the outputs' timing and puts every input event at least
+two maximum steps after the crossing that causes it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input bridge delay
+     - Time points (rejected)
+     - Iterations
+     - Analysis time
+   * - 50 ps (as configured)
+     - 51,917 (4,178)
+     - 189,691
+     - 453.6 s
+   * - 200 ps
+     - 51,930 (4,185)
+     - 189,736
+     - 480.5 s
+
+Both gave the same codes (10 and 9) and every measure of the deck within 0.1 uV, with two other
+simulations running beside them. The delays stay as configured, and the cause of the rejected
+steps is not found.
 
 Start-up in the function bench
 ------------------------------
@@ -98,6 +124,34 @@ release of reset, took about 7 minutes with 18,600 time points, so the ramp cost
 microsecond of clocked operation. Near a supply of 0.9 V nbulk and pbulk move by several
 millivolts within a nanosecond, which keeps the step near 54 ps. The cut deck under gear was
 slower still (more than 8 minutes), so the method does not help there.
+
+Shared calibration of the command benches
+-----------------------------------------
+
+The command benches sensitivity, calibration and model each start from the calibration deck
+(``benches/calibrate.sp``, 2.62 us of the whole circuit from reset), with the same cells, header
+and start-up file at a given corner. At tt, on the tree of revision ca715e8, the calibration took
+6.5 minutes of the model bench's 11 (``signoff sim signoff/ebedge.toml model --corner tt``) and
+about 6.5 of the calibration bench's 10.5, each with two or three other simulations running.
+The first of these benches to reach the deck now leaves its output beside ``spec/`` in the
+sign-off run's output folder, keyed by a digest of the deck with the header, the netlist, the
+logic image and the start-up file read in, and the other benches of that corner read it there
+(``rig.shared_run``); each bench's folder keeps the deck, its log and, where it read the output,
+a ``calibrate.from`` naming the folder that ran it. A bench that finds no output runs the deck
+itself, so the saving depends on the order in which signoff starts the benches. A planted fault
+runs in a copy of the project with an output folder of its own, so the model bench there runs
+its own calibration.
+
+Simulation rate and load
+------------------------
+
+The rate of a whole-circuit run depends on what else the machine runs. On revision ca715e8 the
+five samples of false_flags at tt (``signoff sim signoff/ebedge.toml false_flags --corner tt``,
+five simulations at once) took 2,692 CPU s for 5 times 3.57 us, 151 CPU s per simulated
+microsecond, and the two bridge runs above, three simulations at once, 126 and 134. The profile
+above gave 79 with one other simulation, and the sign-off run with eight simulations going gave
+258 in the run recorded in the README, so on this machine eight simulations at once get little
+more done than five.
 
 Simulator settings
 ------------------

@@ -60,13 +60,18 @@ def run(folder, name, bench_file, params=None, control=""):
     return spice.run(deck(f"ebedge {name}", bench_file, params, control), folder, name)
 
 
+_COMMENT = re.compile(r"(?m)^\s*\*.*\n?")
+
+
 def digest(text):
     """Digest of all that a deck from deck() reads: its text with the header and netlist that
-    signoff gives read in place of their paths, the logic image and the start-up file."""
+    signoff gives read in place of their paths, the logic image and the start-up file. Comment
+    lines are left out, since signoff names the bench in the netlist's first line."""
     parts = [text]
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = given(name)
-        parts = [part.replace(f".include {path}", f"* {name}\n{path.read_text()}") for part in parts]
+        parts = [part.replace(f".include {path}", f".include {name}\n{path.read_text()}") for part in parts]
+    parts = [_COMMENT.sub("", part) for part in parts]
     if "ebedge_cal.vvp" in text:
         if not IMAGE.is_file():
             raise SimulationError(f"no logic image {IMAGE}; run make first")

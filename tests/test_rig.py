@@ -53,21 +53,24 @@ def test_digest_follows_the_netlist_contents(given):
     assert rig.digest(text) != before
 
 
-def test_garbled_record_fails(given):
-    (first, second), _, _ = given
-    rig.shared_run(first, "calibrate", "calibrate.sp", {"tcal": 2.62e-6})
-    (record,) = (first.parents[2] / "shared_runs").iterdir()
-    record.write_text("not json")
-    with pytest.raises(spice.SimulationError, match="shared run"):
-        rig.shared_run(second, "calibrate", "calibrate.sp", {"tcal": 2.62e-6})
+def test_digest_leaves_out_comment_lines(given):
+    _, _, netlist = given
+    text = rig.deck("ebedge calibrate", "calibrate.sp", {"tcal": 2.62e-6})
+    before = rig.digest(text)
+    netlist.write_text("* The cells of bench model\n.subckt cell a b\nr1 a b 1k\n.ends\n")
+    assert rig.digest(text) == before
 
 
-def test_failed_run_in_the_record_fails(given):
+@pytest.mark.parametrize("record, complaint", [
+    ("not json", "shared run"),
+    ('{"folder": "x", "output": "Error: no such vector\\n"}', "reported"),
+])
+def test_garbled_or_failed_record_fails(given, record, complaint):
     (first, second), _, _ = given
     rig.shared_run(first, "calibrate", "calibrate.sp", {"tcal": 2.62e-6})
-    (record,) = (first.parents[2] / "shared_runs").iterdir()
-    record.write_text('{"folder": "x", "output": "Error: no such vector\\n"}')
-    with pytest.raises(spice.SimulationError, match="reported"):
+    (stored,) = (first.parents[2] / "shared_runs").iterdir()
+    stored.write_text(record)
+    with pytest.raises(spice.SimulationError, match=complaint):
         rig.shared_run(second, "calibrate", "calibrate.sp", {"tcal": 2.62e-6})
 
 
