@@ -130,9 +130,10 @@ Shared calibration of the command benches
 
 The command benches sensitivity, calibration and model each start from the calibration deck
 (``benches/calibrate.sp``, 2.62 us of the whole circuit from reset), with the same cells, header
-and start-up file at a given corner. At tt, on the tree of revision ca715e8, the calibration took
-6.5 minutes of the model bench's 11 (``signoff sim signoff/ebedge.toml model --corner tt``) and
-about 6.5 of the calibration bench's 10.5, each with two or three other simulations running.
+and start-up file at a given corner. At tt the calibration took 6.5 minutes of the model bench's
+11 on revision ca715e8 and about 6.5 of the calibration bench's 10.5 on revision 66ee05f
+(``signoff sim signoff/ebedge.toml BENCH --corner tt``), each with two or three other simulations
+running.
 The first of these benches to reach the deck now leaves its output beside ``spec/`` in the
 sign-off run's output folder, keyed by a digest of the deck with the header, the netlist, the
 logic image and the start-up file read in, and the other benches of that corner read it there
@@ -145,13 +146,17 @@ its own calibration.
 Simulation rate and load
 ------------------------
 
-The rate of a whole-circuit run depends on what else the machine runs. On revision ca715e8 the
-five samples of false_flags at tt (``signoff sim signoff/ebedge.toml false_flags --corner tt``,
-five simulations at once) took 2,692 CPU s for 5 times 3.57 us, 151 CPU s per simulated
-microsecond, and the two bridge runs above, three simulations at once, 126 and 134. The profile
-above gave 79 with one other simulation, and the sign-off run with eight simulations going gave
-258 in the run recorded in the README, so on this machine eight simulations at once get little
-more done than five.
+The rate of a whole-circuit run depends on the machine's load and varies from run to run. On
+revision ca715e8 the five samples of false_flags at tt (``signoff sim signoff/ebedge.toml
+false_flags --corner tt``, five simulations at once) took 2,692 s of user time for five runs of
+3.57 us, 151 CPU s per simulated microsecond with deck reading and the logic's Icarus process
+included, and the two bridge runs above, three simulations at once, 454 and 481 s of analysis
+time, 127 and 135 CPU s per microsecond. The profile above gave 79 with one other simulation.
+With eight simulations going, ngspice's analysis time of false_flags at tt, sample 1, gave 95 CPU
+s per microsecond in the clean-clone sign-off run of revision 66ee05f, which began half an hour
+after those runs, and 258 in an earlier clean-clone run on this machine. The rate under full
+load thus moves by a factor of about 2.7 between runs, more than it moves with the number of
+simulations running.
 
 Simulator settings
 ------------------

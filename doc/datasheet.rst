@@ -119,12 +119,11 @@ The table gives every row of the specification at every sign-off corner: tt (1.8
 ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
 125 C). Unless a row says otherwise, the N-sensor is simulated from its extracted layout, the
 P-sensor from its netlist and the protected logic's kit cells from their extracted layouts, with
-the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone ``.ci/run`` of revision b53e750. The rows gave the
-same figures in the clean-clone run of revision 06c059d, except the model against the
-transistors, which was 2.7, 2.7, 3.0, 1.6 and 2.7 % in the run of 06c059d, after which the model
-bench's code changed; the cause of that move has not been traced. A range
-gives the least and greatest of the five mismatch samples. "no flag" means that the flag had not
-risen when the bench's window ended, and "no value" that the run gave none.
+the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone
+``.ci/run`` of revision 66ee05f. Every row that this run and the clean-clone run of revision
+06c059d both have gave the same figures in both. A range gives the least and greatest of the five
+mismatch samples. "no flag" means that the flag had not risen when the bench's window ended, and
+"no value" that the run gave none.
 
 .. list-table::
    :header-rows: 1
@@ -244,11 +243,11 @@ risen when the bench's window ended, and "no value" that the run gave none.
      - transistors
    * - Model against transistors, least detected I0 at tf 30 ps
      - at most 10 %
-     - 3.8
+     - 2.7
      - 2.7
      - 3.0
      - 1.6
-     - 4.9
+     - 2.7
      - model and transistors
    * - Detection through 200 kohm (stretch)
      - at least 1
@@ -339,7 +338,7 @@ the N side and its PMOS drain for the P side, with bit 3's own well pieces behin
 from the sensor's BULK pin and the register held with its clock low (the model strike decks). A
 strike on another drain of the register can need a larger I0 to be flagged. The sensitivity bench
 prints each struck node's least flagged I0 (``detect_i0_<side>_<node>_ua`` in its log). In the
-clean-clone run of revision 3f26af5 at ss_cold, tf 15 ps, with no well resistance, the extracted
+clean-clone run of revision 66ee05f at ss_cold, tf 15 ps, with no well resistance, the extracted
 N-sensor at code 16 flags an NMOS-drain strike on a_1059_315 from 1519 uA, and one on the other
 slave node a_891_413 only from 2375 uA.
 

@@ -106,7 +106,7 @@ First review
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - 84 CPU s per simulated microsecond (earlier sign-off run); .ci/run on a clean clone of 06c059d took 80 minutes on 8 cores; that of b53e750 took 211 minutes, simulating at 258 CPU s per microsecond, and ended SIGNOFF OPEN
+     - 95 CPU s per simulated microsecond in the clean-clone .ci/run of 66ee05f, which took 86 minutes on 8 cores and ended SIGNOFF OPEN; an earlier clean-clone run on this machine simulated at 258 and took 211 minutes
 
 Second review
 -------------
@@ -282,14 +282,14 @@ cases V1 to V10.
        settings were compared, with the figures in the design note CPU time. Strike searches
        start from an octave grid, and each strike current is simulated once.
      - README, CI wall time of the landing run
-     - the clean-clone .ci/run of 06c059d, N-sensor from its layout, took 80 minutes of wall time and 511 user CPU minutes on 8 cores, 3,542 s of it in the spec check; that of b53e750 took 211 minutes and 1,371 user CPU minutes on a machine about three times slower, and ended SIGNOFF OPEN; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
+     - the clean-clone .ci/run of 66ee05f, N-sensor from its layout, took 86 minutes of wall time and 556 user CPU minutes on 8 cores, 3,822 s of it in the spec check, and ended SIGNOFF OPEN; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
    * - V9
      - A recovered latch node past VDD/2 counted as no upset, so at tt such strikes went
        unflagged while detect_ratio_n was met.
      - high
      - Half-swing rows added; sensor not mended.
      - half_swing_ratio_n and half_swing_ratio_p, every corner
-     - open: N 1.13 at tt, met at ff_cold and ff_hot (clean-clone sign-off run of 3f26af5)
+     - open: N 1.13 at tt, met at ff_cold and ff_hot (clean-clone sign-off run of 66ee05f)
    * - V10
      - The documents overstated the reset rule, left the threshold figures' struck node unnamed
        and asked for no recalibration after temperature or supply moves.
@@ -348,7 +348,7 @@ first circuit and gave the cases Q1 to Q5.
        run is profiled before a simulator setting changes (design note CPU time). 30 minutes
        stays the aim, recorded against the measured time.
      - README, wall and CPU time of the landing run
-     - .ci/run on a clean clone of 06c059d took 80 minutes of wall time and 511 user CPU minutes on 8 cores (3,542 s in the spec check of signoff/ebedge.toml, 1,189 s in its faults); that of b53e750 took 211 minutes and 1,371 user CPU minutes (9,389 s and 3,133 s) on a machine about three times slower, and ended SIGNOFF OPEN; the aim of 30 minutes is missed, listed as ci-time
+     - .ci/run on a clean clone of 66ee05f took 86 minutes of wall time and 556 user CPU minutes on 8 cores (3,822 s in the spec check of signoff/ebedge.toml, 1,268 s in its faults) and ended SIGNOFF OPEN; the aim of 30 minutes is missed, listed as ci-time
    * - Q5
      - A start-up bench judged only by ``fail`` and quiet alerts cannot see a code raised because
        a sensor was still settling at trial 0's clear.
@@ -412,4 +412,4 @@ cases W1 to W5. None of its circuits is built yet, so every row below is open.
      - The CPU rate comes down as well (fewer BSIM4 instances, fewer rejected steps at the
        bridges, benches no longer than their rows), each change compared on its figures.
      - wall and CPU time of the landing run and each bench's CPU minutes in the README
-     - open: 511 user CPU minutes in the clean-clone run of 06c059d and 1,371 in that of b53e750 on a machine about three times slower, against the 240 aimed at
+     - open: 556 user CPU minutes in the clean-clone run of 66ee05f, against the 240 aimed at; the command benches of a corner now share one calibration run

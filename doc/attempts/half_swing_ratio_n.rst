@@ -15,9 +15,8 @@ ff_cold  11    441               575 (a_466_413)  0.77
 ff_hot   16    544               619 (a_466_413)  0.88
 =======  ====  ================  ===============  ===========
 
-The rows come from the clean-clone sign-off run of revision 3f26af5 (N-sensor from its extracted
-layout, kit cells extracted); the revision that added the row gave the same figures at tt in
-``signoff sim signoff/ebedge.toml sensitivity --corner tt``.
+The rows come from the clean-clone sign-off run of revision 66ee05f (N-sensor from its extracted
+layout, kit cells extracted).
 
 Where the margin goes
 ---------------------

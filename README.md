@@ -74,11 +74,9 @@ host should also pulse `recal` periodically to bound how long a raised threshold
 
 ## Results
 
-The figures below come from the `.ci/run` of revision b53e750 in a fresh clone. Every row
-that this run and the clean-clone run of revision 06c059d both have gave the same figures in
-both, except model_agreement, which was 2.7, 2.7, 3.0, 1.6 and 2.7 % in the run of 06c059d and is
-still met; the model bench's code changed between the two runs (revision 8107cab), and the cause
-of the move has not been traced. The N-sensor is simulated from its extracted layout, the
+The figures below come from the `.ci/run` of revision 66ee05f in a fresh clone. Every row that
+this run and the clean-clone run of revision 06c059d both have gave the same figures in both; the
+half-swing rows are new since 06c059d. The N-sensor is simulated from its extracted layout, the
 P-sensor from its SPICE netlist, and the sky130_fd_sc_hd cells from their extracted layouts.
 model_agreement compares the Verilog-A model, fitted at each corner, with those transistors.
 A range gives the least and greatest of the five mismatch samples. "no flag" means that the
@@ -99,7 +97,7 @@ flag had not risen when the run ended, and the bench window is the row's figure.
 | cal_code_quiet | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | cal_code_below | at least 1 | 1 | 1 | 1 | 0 | 1 |
 | supply_current | at most 50 uA | 31.1 | | | | |
-| model_agreement | at most 10 % | 3.8 | 2.7 | 3.0 | 1.6 | 4.9 |
+| model_agreement | at most 10 % | 2.7 | 2.7 | 3.0 | 1.6 | 2.7 |
 | bulk_200k (stretch) | at least 1 | 0 | 0 | 0 | 0 | 0 |
 | logic_bench | at most 0 | 0 | | | | |
 | logic_reset | at most 0 | 0 | | | | |
@@ -197,25 +195,24 @@ with numpy, scipy and pytest runs the measurements, and matplotlib draws the plo
 | `make noise` | the `.noise` estimate of both bulk nodes against one code of threshold, at tt |
 | `make area` | the device areas of both sensors and the P-sensor's layout area estimated from the N-sensor's |
 
-The `.ci/run` of revision b53e750 on a clean clone with an empty HOME, on 8 cores, took 211
-minutes of wall time and 1,371 minutes of user CPU time, with 8 of system time
-(`/usr/bin/time -v .ci/run`), of which the spec check of `signoff/ebedge.toml` took 9,389 s and
-its planted faults 3,133 s; it exited 0, with SIGNOFF OPEN for both configurations. The whole
-circuit with its logic simulated there at 258 CPU seconds per simulated microsecond
-(false_flags bench at tt, sample 1: 922 s of analysis for 3.57 us, with eight simulations going),
-against about 84 in an earlier sign-off run on the same machine, which has simulated about three
-times slower since; the clean-clone run of revision 06c059d took 80 minutes of wall time and 511
-of user CPU time. The function bench, 7.3 us of the whole circuit
-calibrating twice, took 49 to 74 minutes a corner and has 120 (at 60 it reached the time-out at
-ss_cold and ff_cold in a clean-clone run of eb195c5, stopped there). The sensitivity bench took
-28 to 38 minutes a corner (its calibration and 199 to 244 strike runs); it loads its strike deck
-once for each held state of the register (design note CPU time). The run is over the aim of 30
-minutes and the bound of 60: every calibrating bench grew by 1.12 us with
-the 18.5-cycle trial hold, and the machine is slower. On a machine of 2 cores it would not fit
-CI's 120 minutes. The faults include the model bench at
-all five corners on the copy with the P-sensor's replica capacitor on BULK. The design note CPU
-time profiles a whole-circuit run and compares simulator settings against the figures they must
-not move.
+The `.ci/run` of revision 66ee05f on a clean clone with an empty HOME, on 8 cores, took 86
+minutes of wall time and 556 minutes of user CPU time, with 5 of system time
+(`/usr/bin/time -v .ci/run`), of which the spec check of `signoff/ebedge.toml` took 3,822 s and
+its planted faults 1,268 s; it exited 0, with SIGNOFF OPEN for both configurations. The whole
+circuit with its logic simulated there at 95 CPU seconds per simulated microsecond (false_flags
+bench at tt, sample 1: 338 s of analysis for 3.57 us, with eight simulations going). The rate
+depends on the machine's load: an earlier clean-clone run on this machine simulated the same deck
+at 258 CPU seconds per microsecond and took 211 minutes. The function bench, 7.3 us of the whole
+circuit calibrating twice, took 17 to 27 minutes a corner and has 120. The sensitivity bench took
+10 to 17 minutes a corner (its calibration and 199 to 244 strike runs); it loads its strike deck
+once for each held state of the register. The command benches of one corner share one
+calibration run (design note CPU time); in the run of 66ee05f each still ran its own, since the
+digest then held the netlist's first line, which names the bench. The run is over the aim of
+30 minutes and the bound of 60: every calibrating bench grew by 1.12 us with the 18.5-cycle trial
+hold. On a machine of 2 cores it would not fit CI's 120 minutes. The
+faults include the model bench at all five corners on the copy with the P-sensor's replica
+capacitor on BULK. The design note CPU time profiles a whole-circuit run and compares simulator
+settings against the figures they must not move.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
