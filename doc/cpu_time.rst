@@ -139,9 +139,12 @@ sign-off run's output folder, keyed by a digest of the deck with the header, the
 logic image and the start-up file read in, and the other benches of that corner read it there
 (``rig.shared_run``); each bench's folder keeps the deck, its log and, where it read the output,
 a ``calibrate.from`` naming the folder that ran it. A bench that finds no output runs the deck
-itself, so the saving depends on the order in which signoff starts the benches. A planted fault
-runs in a copy of the project with an output folder of its own, so the model bench there runs
-its own calibration.
+itself, so the saving depends on the order in which signoff starts the benches. In the
+clean-clone sign-off run of revision a2c9e1d signoff started the sensitivity bench first at every
+corner, and the calibration and model benches read its calibration at all five, each taking 2 to
+3 minutes against 7 to 9 in the run of 66ee05f, where the digest still held the netlist's first
+line, which names the bench; both runs gave the same figures. A planted fault runs in a copy of
+the project with an output folder of its own, so the model bench there runs its own calibration.
 
 Simulation rate and load
 ------------------------
@@ -154,9 +157,9 @@ included, and the two bridge runs above, three simulations at once, 454 and 481 
 time, 127 and 135 CPU s per microsecond. The profile above gave 79 with one other simulation.
 With eight simulations going, ngspice's analysis time of false_flags at tt, sample 1, gave 95 CPU
 s per microsecond in the clean-clone sign-off run of revision 66ee05f, which began half an hour
-after those runs, and 258 in an earlier clean-clone run on this machine. The rate under full
-load thus moves by a factor of about 2.7 between runs, more than it moves with the number of
-simulations running.
+after those runs, 78 in that of a2c9e1d, and 258 in an earlier clean-clone run on this machine.
+The rate under full load thus moves by a factor of about three between runs, more than it moves
+with the number of simulations running.
 
 Simulator settings
 ------------------
@@ -226,16 +229,16 @@ are the gains of transconductances on one unit double-exponential, so that each 
 costs only its analysis. The library does not read the start-up file that signoff names in
 ``SPICE_USERINIT_DIR``, so the bench gives its commands first.
 
-Run with ``signoff sim signoff/ebedge.toml sensitivity --corner tt`` beside one other
-simulation, the bench took 10.5 minutes in its calibration and 13 minutes for 208 strike runs,
-3.7 s a run. The half-swing searches now place each run where a line through the bracket's two
-node extremes crosses VDD/2, which brought the count down from 245. Every detected, flip and
-half-swing I0 and all four ratios came out the same as in the bench's batch runs at tt on a clean
-clone of revision 22ea709, whose sign-off run was stopped before its end, except the half-swing
-I0 of the clock-edge case, now 468.75 uA, the grid point below the earlier 469.29 uA. A development run of
-the same cases without the start-up file found the N detection at a_891_413 and a_466_413 one
-grid step higher (518.75 against 515.625 uA): at 515.625 uA the latch decides 3.6 ns after the
-strike, and the start-up file's settings tip it.
+In the clean-clone sign-off run of revision a2c9e1d, with eight simulations going, the bench
+took 5.1 minutes at tt in its calibration and 7.0 minutes for 208 strike runs, 2.0 s a run. The
+half-swing searches now place each run where a line through the bracket's two node extremes
+crosses VDD/2, which brought the count down from 245. Every detected, flip and
+half-swing I0 and all four ratios came out the same as in an earlier clean-clone sign-off run at
+tt whose bench ran each strike deck in batch mode (a revision that did not land, its run stopped
+before the end), except the half-swing I0 of the clock-edge case, now 468.75 uA, the grid point
+below the earlier 469.29 uA. A development run of the same cases without the start-up file found
+the N detection at a_891_413 and a_466_413 one grid step higher (518.75 against 515.625 uA): at
+515.625 uA the latch decides 3.6 ns after the strike, and the start-up file's settings tip it.
 
 Whole-circuit deck (false_flags)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

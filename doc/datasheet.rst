@@ -120,8 +120,8 @@ ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_
 125 C). Unless a row says otherwise, the N-sensor is simulated from its extracted layout, the
 P-sensor from its netlist and the protected logic's kit cells from their extracted layouts, with
 the calibration logic running in Icarus through d_cosim. Every figure comes from the clean-clone
-``.ci/run`` of revision 66ee05f. Every row that this run and the clean-clone run of revision
-06c059d both have gave the same figures in both. A range gives the least and greatest of the five
+``.ci/run`` of revision 66ee05f, and that of revision a2c9e1d gave the same. Every row that these
+runs and the clean-clone run of revision 06c059d all have gave the same figures. A range gives the least and greatest of the five
 mismatch samples. "no flag" means that the flag had not risen when the bench's window ended, and
 "no value" that the run gave none.
 
@@ -322,8 +322,8 @@ calibration gives there. Beside it are the least I0 that upsets bit 3 of the pro
 on the transistors at tf 10, 30 and 60 ps (the master-latch node a_466_413 by its end state and
 the xor2_1 output d3 by its crossing of VDD/2, the lower of the two). The grid has 11 points of
 I0 (150 to 650 uA) by 11 of tf (10 to 60 ps), so the model's boundary is resolved to 50 uA and
-5 ps, and a fall time with no boundary has an undetected point at 650 uA. At tf 30 ps the model flags an NMOS-drain strike from 250 uA at tt,
-400 uA at ss_hot, 650 uA at ss_cold, 200 uA at ff_cold and 250 uA at ff_hot, against flips from
+5 ps, and a fall time with no boundary has an undetected point at 650 uA. At tf 30 ps the model
+flags an NMOS-drain strike from 250 uA at tt, 400 uA at ss_hot, 650 uA at ss_cold, 200 uA at ff_cold and 250 uA at ff_hot, against flips from
 331, 275, 234, 384 and 413 uA. A PMOS-drain strike at tf 30 ps is flagged within the grid at tt
 (650 uA), ss_cold (500 uA) and ff_cold (450 uA), and not at ss_hot or ff_hot, against flips from
 468, 331, 353, 631 and 575 uA. Neither side flags a strike of tf 10 ps within the grid at any

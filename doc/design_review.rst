@@ -106,7 +106,7 @@ First review
      - Every transient gives its step and maximum step. The CPU rate is measured on a 100-cycle
        run.
      - README, CPU rate and CI wall time of the landing run
-     - 95 CPU s per simulated microsecond in the clean-clone .ci/run of 66ee05f, which took 86 minutes on 8 cores and ended SIGNOFF OPEN; an earlier clean-clone run on this machine simulated at 258 and took 211 minutes
+     - 78 CPU s per simulated microsecond in the clean-clone .ci/run of a2c9e1d, which took 74 minutes on 8 cores and ended SIGNOFF OPEN; an earlier clean-clone run on this machine simulated at 258 and took 211 minutes
 
 Second review
 -------------
@@ -282,7 +282,7 @@ cases V1 to V10.
        settings were compared, with the figures in the design note CPU time. Strike searches
        start from an octave grid, and each strike current is simulated once.
      - README, CI wall time of the landing run
-     - the clean-clone .ci/run of 66ee05f, N-sensor from its layout, took 86 minutes of wall time and 556 user CPU minutes on 8 cores, 3,822 s of it in the spec check, and ended SIGNOFF OPEN; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
+     - the clean-clone .ci/run of a2c9e1d, N-sensor from its layout, took 74 minutes of wall time and 453 user CPU minutes on 8 cores, 3,078 s of it in the spec check, and ended SIGNOFF OPEN; the aim of 30 minutes and the bound of 60 are both missed since every calibrating bench grew by 1.12 us with the 18.5-cycle trial hold (listed as an open item)
    * - V9
      - A recovered latch node past VDD/2 counted as no upset, so at tt such strikes went
        unflagged while detect_ratio_n was met.
@@ -348,7 +348,7 @@ first circuit and gave the cases Q1 to Q5.
        run is profiled before a simulator setting changes (design note CPU time). 30 minutes
        stays the aim, recorded against the measured time.
      - README, wall and CPU time of the landing run
-     - .ci/run on a clean clone of 66ee05f took 86 minutes of wall time and 556 user CPU minutes on 8 cores (3,822 s in the spec check of signoff/ebedge.toml, 1,268 s in its faults) and ended SIGNOFF OPEN; the aim of 30 minutes is missed, listed as ci-time
+     - .ci/run on a clean clone of a2c9e1d took 74 minutes of wall time and 453 user CPU minutes on 8 cores (3,078 s in the spec check of signoff/ebedge.toml, 1,321 s in its faults) and ended SIGNOFF OPEN; the aim of 30 minutes is missed, listed as ci-time
    * - Q5
      - A start-up bench judged only by ``fail`` and quiet alerts cannot see a code raised because
        a sensor was still settling at trial 0's clear.
@@ -412,4 +412,4 @@ cases W1 to W5. None of its circuits is built yet, so every row below is open.
      - The CPU rate comes down as well (fewer BSIM4 instances, fewer rejected steps at the
        bridges, benches no longer than their rows), each change compared on its figures.
      - wall and CPU time of the landing run and each bench's CPU minutes in the README
-     - open: 556 user CPU minutes in the clean-clone run of 66ee05f, against the 240 aimed at; the command benches of a corner now share one calibration run
+     - open: 453 user CPU minutes in the clean-clone run of a2c9e1d, where the command benches of a corner shared one calibration run, against the 240 aimed at

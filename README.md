@@ -74,9 +74,9 @@ host should also pulse `recal` periodically to bound how long a raised threshold
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 66ee05f in a fresh clone. Every row that
-this run and the clean-clone run of revision 06c059d both have gave the same figures in both; the
-half-swing rows are new since 06c059d. The N-sensor is simulated from its extracted layout, the
+The figures below come from the `.ci/run` of revision 66ee05f in a fresh clone, and that of
+revision a2c9e1d gave the same. Every row that these runs and the clean-clone run of revision
+06c059d all have gave the same figures; the half-swing rows are new since 06c059d. The N-sensor is simulated from its extracted layout, the
 P-sensor from its SPICE netlist, and the sky130_fd_sc_hd cells from their extracted layouts.
 model_agreement compares the Verilog-A model, fitted at each corner, with those transistors.
 A range gives the least and greatest of the five mismatch samples. "no flag" means that the
@@ -195,24 +195,25 @@ with numpy, scipy and pytest runs the measurements, and matplotlib draws the plo
 | `make noise` | the `.noise` estimate of both bulk nodes against one code of threshold, at tt |
 | `make area` | the device areas of both sensors and the P-sensor's layout area estimated from the N-sensor's |
 
-The `.ci/run` of revision 66ee05f on a clean clone with an empty HOME, on 8 cores, took 86
-minutes of wall time and 556 minutes of user CPU time, with 5 of system time
-(`/usr/bin/time -v .ci/run`), of which the spec check of `signoff/ebedge.toml` took 3,822 s and
-its planted faults 1,268 s; it exited 0, with SIGNOFF OPEN for both configurations. The whole
-circuit with its logic simulated there at 95 CPU seconds per simulated microsecond (false_flags
-bench at tt, sample 1: 338 s of analysis for 3.57 us, with eight simulations going). The rate
+The `.ci/run` of revision a2c9e1d on a clean clone with an empty HOME, on 8 cores, took 74
+minutes of wall time and 453 minutes of user CPU time, with 4 of system time
+(`/usr/bin/time -v .ci/run`), of which the spec check of `signoff/ebedge.toml` took 3,078 s and
+its planted faults 1,321 s; it exited 0, with SIGNOFF OPEN for both configurations. The whole
+circuit with its logic simulated there at 78 CPU seconds per simulated microsecond (false_flags
+bench at tt, sample 1: 279 s of analysis for 3.57 us, with eight simulations going). The rate
 depends on the machine's load: an earlier clean-clone run on this machine simulated the same deck
 at 258 CPU seconds per microsecond and took 211 minutes. The function bench, 7.3 us of the whole
-circuit calibrating twice, took 17 to 27 minutes a corner and has 120. The sensitivity bench took
-10 to 17 minutes a corner (its calibration and 199 to 244 strike runs); it loads its strike deck
-once for each held state of the register. The command benches of one corner share one
-calibration run (design note CPU time); in the run of 66ee05f each still ran its own, since the
-digest then held the netlist's first line, which names the bench. The run is over the aim of
-30 minutes and the bound of 60: every calibrating bench grew by 1.12 us with the 18.5-cycle trial
-hold. On a machine of 2 cores it would not fit CI's 120 minutes. The
-faults include the model bench at all five corners on the copy with the P-sensor's replica
-capacitor on BULK. The design note CPU time profiles a whole-circuit run and compares simulator
-settings against the figures they must not move.
+circuit calibrating twice, took 16 to 26 minutes a corner and has 120. The sensitivity bench took
+9 to 13 minutes a corner (3 to 5 of them in its calibration, then 199 to 244 strike runs); it
+loads its strike deck once for each held state of the register. The command benches of one corner
+share one calibration run (design note CPU time): at every corner the calibration and model
+benches read the sensitivity bench's and took 2 to 3 minutes each, against 7 to 9 in the
+clean-clone run of 66ee05f, where the digest still held the netlist's first line, which names the
+bench. The run is over the aim of 30 minutes and the bound of 60: every calibrating bench grew by
+1.12 us with the 18.5-cycle trial hold. On a machine of 2 cores it would not fit CI's 120
+minutes. The faults include the model bench at all five corners on the copy with the P-sensor's
+replica capacitor on BULK, which runs its own calibration. The design note CPU time profiles a
+whole-circuit run and compares simulator settings against the figures they must not move.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 every failing item is on the list of open items, `signoff/pending`, which CI prints.
