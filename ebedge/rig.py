@@ -67,11 +67,10 @@ def digest(text):
     """Digest of all that a deck from deck() reads: its text with the header and netlist that
     signoff gives read in place of their paths, the logic image and the start-up file. Comment
     lines are left out, since signoff names the bench in the netlist's first line."""
-    parts = [text]
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = given(name)
-        parts = [part.replace(f".include {path}", f".include {name}\n{path.read_text()}") for part in parts]
-    parts = [_COMMENT.sub("", part) for part in parts]
+        text = text.replace(f".include {path}", f".include {name}\n{path.read_text()}")
+    parts = [_COMMENT.sub("", text)]
     if "ebedge_cal.vvp" in text:
         if not IMAGE.is_file():
             raise SimulationError(f"no logic image {IMAGE}; run make first")
@@ -109,6 +108,6 @@ def shared_run(folder, name, bench_file, params=None, control=""):
     output = spice.run(text, folder, name)
     store.parent.mkdir(parents=True, exist_ok=True)
     part = store.with_name(f"{store.name}.{os.getpid()}.part")
-    part.write_text(json.dumps({"folder": str(folder.resolve()), "output": output}))
+    part.write_text(json.dumps({"folder": str(place), "output": output}))
     os.replace(part, store)
     return output
